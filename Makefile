@@ -1,0 +1,26 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+KITS := sg13g2
+BUILD := build
+
+.PHONY: all views test signoff clean
+
+all: views
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+views: $(VENV)/.installed
+	for kit in $(KITS); do $(PY) -m tiaro build designs/$$kit.toml $(BUILD)/$$kit || exit 1; done
+
+test: $(VENV)/.installed
+	$(PY) -m pytest -q tests
+
+signoff: views
+	for kit in $(KITS); do signoff run signoff/mixer_$$kit.toml || exit 1; done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,36 @@
+import shutil
+import tempfile
+from pathlib import Path
+
+from tiaro import kits, sizing
+from tiaro.mixer import switch_core
+from tiaro.views import lef, mixer_layout, spice
+
+
+def blocks(kit, design):
+    return [switch_core(kit, design.mixer)]
+
+
+def build(design_path: str | Path, output: str | Path, kit_name: str | None = None) -> list[Path]:
+    """Write every view of every block into output, or nothing if any step fails."""
+    design = sizing.load(design_path)
+    if kit_name is not None and kit_name != design.kit:
+        raise sizing.SizingError(f"{design_path} is a sizing for {design.kit}, not {kit_name}")
+    kit = kits.load(design.kit)
+    source = Path(design_path).as_posix()
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=output.parent))
+    try:
+        for block in blocks(kit, design):
+            canvas = mixer_layout.draw(kit, block)
+            (staging / f"{block.name}.spice").write_text(spice.netlist(block, source))
+            canvas.layout.write(str(staging / f"{block.name}.gds"))
+            (staging / f"{block.name}.lef").write_text(lef.abstract(canvas, block.ports, source))
+        if output.exists():
+            shutil.rmtree(output)
+        staging.rename(output)
+    except BaseException:
+        shutil.rmtree(staging, ignore_errors=True)
+        raise
+    return sorted(output.iterdir())

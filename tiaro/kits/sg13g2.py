@@ -1,0 +1,80 @@
+import json
+import os
+from pathlib import Path
+
+from tiaro.kits.kit import Corner, Kit
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+# gds layer, datatype
+LAYERS = {
+    "activ": (1, 0),
+    "gatpoly": (5, 0),
+    "cont": (6, 0),
+    "psd": (14, 0),
+    "metal1": (8, 0),
+    "via1": (19, 0),
+    "metal2": (10, 0),
+    "via2": (29, 0),
+    "metal3": (30, 0),
+    "via3": (49, 0),
+    "metal4": (50, 0),
+    "via4": (66, 0),
+    "metal5": (67, 0),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
+    "mim": (36, 0),
+    "vmim": (129, 0),
+    "boundary": (189, 4),
+}
+PIN_DATATYPE = 2
+
+# routing layers bottom up, with the cut below each
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
+CUTS = {"metal2": "via1", "metal3": "via2", "metal4": "via3", "metal5": "via4", "topmetal1": "topvia1"}
+LEF_NAMES = {
+    "metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3", "metal4": "Metal4",
+    "metal5": "Metal5", "topmetal1": "TopMetal1",
+}
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 1.2, 27, "cap_typ"),
+    "ss_hot": Corner("ss_hot", "mos_ss", 1.08, 85, "cap_wcs"),
+    "ff_cold": Corner("ff_cold", "mos_ff", 1.32, -40, "cap_bcs"),
+}
+
+
+def _rules():
+    path = PDK / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+    if not path.exists():
+        raise FileNotFoundError(f"sg13g2 rule table not found at {path}")
+    table = json.loads(path.read_text())["drc_rules"]
+    return {key: value for key, value in table.items() if isinstance(value, (int, float))}
+
+
+def load():
+    models = PDK / "libs.tech/ngspice/models"
+    osdi = PDK / "libs.tech/ngspice/osdi"
+    return Kit(
+        name="sg13g2",
+        signoff_kit="ihp-sg13g2",
+        nmos="sg13_lv_nmos",
+        pmos="sg13_lv_pmos",
+        capacitor="cap_cmim",
+        vdd=1.2,
+        carrier_hz=2440e6,
+        min_length_um=0.13,
+        cap_density_ff_um2=1.5,
+        layers=LAYERS,
+        pin_datatype=PIN_DATATYPE,
+        metals=METALS,
+        cuts=CUTS,
+        lef_names=LEF_NAMES,
+        rules=_rules(),
+        corners=CORNERS,
+        spice_init=[f"osdi '{osdi}/psp103.osdi'", f"osdi '{osdi}/psp103_nqs.osdi'"],
+        spice_libs=lambda corner: [
+            f".lib '{models}/cornerMOSlv.lib' {corner.mos}",
+            f".lib '{models}/cornerCAP.lib' {corner.cap}",
+        ],
+    )
