@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 KITS := sg13g2
 BUILD := build
 
-.PHONY: all views test signoff clean
+.PHONY: all views test signoff study clean
 
 all: views
 
@@ -21,6 +21,9 @@ test: $(VENV)/.installed
 
 signoff: views
 	for kit in $(KITS); do signoff run signoff/mixer_$$kit.toml || exit 1; done
+
+study: $(VENV)/.installed
+	$(PY) -m tiaro.studies.baseband_load
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from tiaro import build, kits, sizing
+from tiaro import build
 
 
 def main(argv=None) -> int:
@@ -14,7 +14,7 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     try:
         written = build.build(arguments.design, arguments.output, arguments.kit)
-    except (kits.KitError, sizing.SizingError, FileNotFoundError) as error:
+    except (ValueError, FileNotFoundError) as error:
         print(f"tiaro: {error}", file=sys.stderr)
         return 2
     for path in written:

@@ -1,0 +1,143 @@
+Simulation-speed benches
+========================
+
+The speed bench ``benches/sg13g2/speed.sp`` drives ``tiaro_mixer_core`` from ideal LO sources and reports how many seconds of transient analysis ngspice spends on one simulated nanosecond. The figure sets the CI time of the transient benches (quadrature, tones, twotone). The bench is listed in ``signoff/mixer_sg13g2.toml`` as ``speed`` and feeds no specification row. A second bench, ``speed_prototype``, replaces the ideal LO with a rough divider and driver chain so that the LO path's own cost is included.
+
+Testbench
+---------
+
+==============  ==============================================================================
+element         value
+==============  ==============================================================================
+lo_ip           pulse 0 V to vdd, 2440 MHz, 50 % duty, 20 ps edges, no delay
+lo_qp           as lo_ip, delayed by a quarter period (90 degrees)
+lo_in           as lo_ip, delayed by half a period (180 degrees)
+lo_qn           as lo_ip, delayed by three quarters of a period (270 degrees)
+rf              50 ohm source, DC 0 V, 2441 MHz sine of 632.5 uV peak open circuit (-60 dBm available)
+bb outputs      no load beyond the capacitors inside the core
+vss             ground
+==============  ==============================================================================
+
+The run length is 100 LO cycles (40.98 ns). The time step and the largest time step are both one hundredth of the LO period (4.098 ps), which gives five points on each LO edge.
+
+The deck prints ``lo_cycles`` and ``sim_ns``, and ``rusage trantime`` adds ngspice's own line ``Transient analysis time = ...`` to the log. After every run signoff calls ``python3 -m tiaro.measure speed $SIGNOFF_DIR``, which reads ``run.log`` and prints ``tran_s`` (transient analysis seconds) and ``s_per_ns`` (``tran_s`` over ``sim_ns``). The reader refuses a missing, empty, unfinished or garbled log, and a figure that is absent, repeated, zero or negative.
+
+Timing figure
+-------------
+
+ngspice 45 prints no CPU time (``rusage`` was tried with all, time, cputime and totalcputime). Its analysis times are read from a wall clock in builds with OpenMP, which the installed ngspice is (it links libgomp). Two copies of the same small deck pinned to one core with ``taskset`` each reported 2.81 s of analysis time for 1.40 s of user plus system time. The figure therefore equals CPU time only while the run has a core to itself. On the idle machine it did, within 2 %: two direct runs of the extracted ``speed`` deck at tt reported 29.65 s and 34.17 s of transient analysis against 30.18 s and 34.68 s of user plus system time from ``/usr/bin/time``, the difference being netlist parsing and model loading.
+
+Simulator settings
+------------------
+
+=====================  ====================================================================
+setting                value
+=====================  ====================================================================
+simulator              ngspice-45, compiled with KLU, running its default SPARSE 1.3 solver
+threads                one (``set num_threads=1`` in the deck and in signoff's .spiceinit)
+options                ngspice defaults, with ``seed=1`` from signoff and no ``.options`` in the deck
+integration            trapezoidal (default)
+models                 IHP SG13G2 PSP 103 through OSDI, corner libraries chosen by signoff
+core netlist           ``build/sg13g2/tiaro_mixer_core.spice`` (schematic) or Magic's extraction with parasitics = "rc"
+core sizing            ``designs/sg13g2.toml`` with ``pair_units = 4`` (12 cap_cmim units)
+=====================  ====================================================================
+
+Machine
+-------
+
+The runs were made on a virtual machine with 8 processors (``nproc`` = 8, Intel Xeon at 2.00 GHz, 24 GB) that other jobs shared at times. Every ngspice run used one thread. The one-minute load average just before each run is given below. A snapshot of ``top`` showed 6.7 % steal time.
+
+Results
+-------
+
+Every run below is one ngspice run at tt, made one at a time.
+
+=================  ==========  =====  ==============  ======  ========
+bench              netlist     run    load before     tran_s  s_per_ns
+=================  ==========  =====  ==============  ======  ========
+speed              schematic   1      0.93            3.594   0.0877
+speed              schematic   2      0.94            4.285   0.1045
+speed              schematic   3      0.94            3.894   0.0950
+speed              schematic   4      not taken       4.294   0.1048
+speed              extracted   1      0.95            31.48   0.7681
+speed              extracted   2      0.97            30.27   0.7385
+speed              extracted   3      0.99            29.62   0.7226
+speed              extracted   4      0.16            33.43   0.8156
+speed_prototype    schematic   1      0.99            13.46   0.3284
+speed_prototype    schematic   2      1.00            14.66   0.3578
+speed_prototype    schematic   3      1.00            13.61   0.3322
+speed_prototype    schematic   4      not taken       16.25   0.3965
+speed_prototype    extracted   1      0.92            39.87   0.9729
+speed_prototype    extracted   2      0.96            39.39   0.9611
+speed_prototype    extracted   3      0.98            38.63   0.9426
+speed_prototype    extracted   4      0.53            42.92   1.0472
+=================  ==========  =====  ==============  ======  ========
+
+The medians are 0.0998 and 0.7533 s/ns for the core on its schematic and on its extraction, and 0.3450 and 0.9670 s/ns for the prototype. The spread between the slowest and the fastest run, over the median, is 17 % (core schematic), 12 % (core extracted), 20 % (prototype schematic) and 11 % (prototype extracted). The fourth runs were made about ten minutes after the first three and were the slowest of each set, although the extracted ones started at the lowest load. The core takes 12405 time points and the prototype 10008, most likely because the corners of the ideal pulses add breakpoints. Runs made earlier, while the core still had two pair units (``pair_units = 2``), are not comparable and are left out. They took 3.52 to 4.87 s on the schematic and 22.84 s on the extraction at tt, and 38.3 s of wall time for three corners.
+
+One further run at tt, with the core extracted with parasitics = "c" (wire capacitance only) in a temporary edit of the configuration, reported 18.96 s, or 0.4626 s/ns (``signoff sim signoff/mixer_sg13g2.toml speed --corner tt``, 21:57 UTC). Most of the slowdown from the schematic therefore comes from the extraction's one device per finger (60 instances of the PSP model against 12), and the wire resistance adds the rest.
+
+Each row was made by one of these commands, from the project's root::
+
+    signoff sim signoff/mixer_sg13g2.toml speed --corner tt --schematic
+    signoff sim signoff/mixer_sg13g2.toml speed --corner tt
+    signoff sim signoff/mixer_sg13g2.toml speed_prototype --corner tt --schematic
+    signoff sim signoff/mixer_sg13g2.toml speed_prototype --corner tt
+
+Three corners
+-------------
+
+``signoff sim signoff/mixer_sg13g2.toml speed`` and the same for ``speed_prototype`` run tt, ss_hot and ff_cold on the extracted core in parallel. The wall time covers the whole command.
+
+=================  =====  ==============  =========  ==========  ==========  ==========
+bench              run    load before     wall (s)   tt s/ns     ss_hot      ff_cold
+=================  =====  ==============  =========  ==========  ==========  ==========
+speed              1      0.81            39.7       0.8081      0.8085      0.8405
+speed              2      1.86            37.5       0.7735      0.7989      0.7803
+speed_prototype    1      2.25            47.8       1.0165      1.0531      1.0502
+speed_prototype    2      2.65            52.7       1.1215      1.0797      1.1683
+=================  =====  ==============  =========  ==========  ==========  ==========
+
+Three runs side by side report up to 21 % more analysis time per run than the median of the runs made one at a time. The prototype stays under a minute per three-corner run on this machine, with little margin, so it is kept as a committed bench.
+
+signoff does not run either bench under ``signoff run signoff/mixer_sg13g2.toml --only spec -v``. It notes ``not run, as no row uses them: speed, speed_prototype`` and goes on with the rows. Both benches are run only through ``signoff sim``.
+
+Prototype LO chain
+------------------
+
+``benches/sg13g2/speed_prototype.sp`` is a rough timing prototype, not a design. A 4880 MHz differential sine of 0.4 V peak per side around vdd/2 drives one CMOS inverter per side, whose outputs clock a static master-slave divide-by-two. Each latch is a transmission gate into an inverter, with a feedback inverter and a second transmission gate that hold the state while the latch is opaque. Each LO phase is buffered by two inverters into its ``lo_*`` input of the core. The latch nodes start from ``.ic``. Every device is an sg13_lv_nmos or sg13_lv_pmos of 0.13 um length.
+
+=========================  =========  =========
+stage                      NMOS (um)  PMOS (um)
+=========================  =========  =========
+input inverter             2          4
+latch input gate           1          2
+latch forward inverter     2          4
+latch feedback inverter    1          2
+latch hold gate            0.3        0.6
+first driver inverter      0.3        0.6
+second driver inverter     3          6
+=========================  =========  =========
+
+A first sizing with 0.5 um NMOS and 1 um PMOS throughout the latches did not divide at 2440 MHz. The latch path is one transmission gate and two inverters, which must settle within the 102 ps half period of the clock, and an inverter of 1 um and 2 um driving four times its own input took 74 to 80 ps at tt. The path settled once the latch input gate and inverters were widened and the first driver inverters were made smaller. The deck counts rising edges of ``lo_ip`` over the last 50 LO cycles (``lo_edges``) and found 50 at tt and ff_cold, but 16 at ss_hot, where the divider does not toggle at this rate. Its phases are not in quadrature either. With the same sizes at tt, ``lo_in`` rose about 130 degrees after ``lo_ip`` instead of 180. The inverter delay, the first sizing and the phase come from scratch runs (not kept), made on the schematic core while it still had two pair units. The figures serve only as the cost of a transistor LO path of about the right size.
+
+The divider, the input stage and the drivers are schematic only, with no layout yet. The prototype's extracted figure therefore covers the parasitics of the mixer core alone, and it is expected to rise once the LO path is drawn and extracted.
+
+CI budget
+---------
+
+The transient benches are projected from the prototype on the extracted core, with the same step limit and options, and without the wall time that each single-corner ``signoff sim`` run spent outside the transient analysis (2 s on the schematic, 4.6 to 5.0 s on the extracted core).
+
+======================================  ==============  =================  =================
+runs                                    simulated time  at 0.9670 s/ns     at 1.1683 s/ns
+======================================  ==============  =================  =================
+123 quadrature runs of 30 ns            3.69 us         59.5 core-min      71.9 core-min
+12 tones and twotone runs of 1.22 us    14.64 us        235.9 core-min     285.1 core-min
+======================================  ==============  =================  =================
+
+0.9670 s/ns is the median of the prototype's single runs at tt, and 1.1683 s/ns the largest figure of its three-corner runs (ff_cold).
+
+Not run
+-------
+
+These were not run: the KLU solver, any ``.options`` other than the defaults, mismatch samples, other step limits or run lengths, the SKY130 kit, the benches on a CI machine, and an extracted divider or drivers, which do not exist yet. CPU time was not measured inside signoff's runs, because ngspice does not print it. The quadrature, tones and twotone benches do not exist yet, so the budget above is a projection from this bench and not a measurement of theirs.

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the requirements and the plan. The first review worked concrete cases through ideal-switch models of the four-path mixer and short ngspice probes with the kits' models. The second review read the plan and the specification and simulated nothing. Each finding is listed below with the case that fails, its severity, the fix taken into the plan or the design, and the test or run that covers it. Where that test or run belongs to a later work step, the item stands in ``signoff/pending`` under the name given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - With the AND gating bypassed, the 1 MHz gain referred to the rf pin only falls from about +6.2 dB to +2.8 dB, because the pin voltage falls with the output. A gain referred to the source EMF would have read -8.7 dB.
+     - high
+     - The bypass fault names blocker_suppression, which falls from 20.6 dB to between 1.4 and 5.8 dB in the model. Conversion gain stays referred to the rf pin.
+     - the [[fault]] entry for the bypass, added with the tones bench (``tiaro:faults:and_bypass``)
+   * - DR2
+     - A 13.7 ps skew between the I and Q LO pairs moves the edges of every AND window but not its centre. A bench that reads only window centres gives 0.00 deg while the baseband phase error at 1 MHz is 3.67 deg.
+     - high
+     - The phase error is taken at 1 MHz with the baseband capacitors in place. The short phase bench reads window centres and each branch's time constant, and is checked, signed, against the tones bench at a planted skew of 3 to 4 deg and at one mismatch sample, within 10 %.
+     - the short phase bench and its comparison (``tiaro:proofs:short_phase``)
+   * - DR3
+     - CI does not fit in 60 minutes. A schematic divider at 4.88 GHz ran 10.3 s per 20 ns, so one 1.22 us tones run costs about 10 core-minutes.
+     - high
+     - A budget of 100 core-minutes for both kits, benches started from ``.ic``, tolerances checked once against a tight run, and the speed of the extracted core measured in the first work step.
+     - the speed bench and its figures in the bench notes; ``.ci/run`` prints the time of each step and signoff the time of each check
+   * - DR4
+     - Behind the L-section match, 10.85 pF per output gives only 15.0 to 16.1 dB of suppression at 44 MHz, because the network does not present the source resistance at 3, 5 and 7 times the carrier. About 19.5 pF is needed.
+     - high
+     - The pole equation includes the network's impedance at the odd harmonics up to the 7th, and its proof runs with the network in place.
+     - the pole proof of the sizing equations (``tiaro:equations``)
+   * - DR5
+     - IIP3 computed with a gain referred to the rf pin reads 5 log10(R_in / 50) dB low (4.5 dB at 400 ohm), and a gain tone at carrier plus 1 MHz lands in the IM3 bin.
+     - medium
+     - IIP3 = P_in + (P_in - P_IM3,in) / 2, with the IM3 product referred to an in-channel tone of known available power in the same run, kept out of the IM3 bin.
+     - a hand calculation on a known cubic nonlinearity (``tiaro:proofs:iip3_arithmetic``); see also R2
+   * - DR6
+     - The mixer's input impedance depends on the network that drives it (106 ohm from a stiff source, 311 ohm from 50 ohm, 817 - 681j ohm from 300 ohm), so a one-shot match gives S11 of -6.8 to -10.8 dB.
+     - medium
+     - The network is found by fixed-point iteration with the network in place, at tt on the schematic, then frozen.
+     - a test that the frozen network gives S11 of at most -10 dB at tt, with the tones bench (``tiaro:stretch:s11``)
+   * - DR7
+     - One 1 us trnoise record gives one exponentially distributed 1 MHz bin, so the noise figure scatters by about 5.6 dB and reads 2.5 dB low on average.
+     - medium
+     - The noise row runs at tt only, with record length and bin averaging chosen for a sigma of at most 1 dB, cross-checked by a long run outside CI.
+     - the noise bench and its cross-check (``tiaro:stretch:noise_figure``)
+   * - DR8
+     - A differential capacitor across each pair needs about 6.5 pF per pair for 20 dB, six times less than four single-ended capacitors, which would need about 58000 um2.
+     - medium
+     - Superseded by R1. The ideal-switch model behind the 6.5 pF relied on stray capacitance to ground. The core now has a unit to vss at every output and four units across every pair.
+     - the baseband load study; the area row stays open (``tiaro:stretch:area``)
+   * - DR9
+     - A quarter-width switch moves the gain by -0.1 dB, improves suppression by 0.6 dB and leaves the window centres in place.
+     - medium
+     - The patch is run through every bench on the schematic before the benches are frozen, and its [[fault]] names the row that fails. If none does, the miss is listed and the design is not weakened.
+     - the [[fault]] entry for the quarter-width switch (``tiaro:faults:quarter_width_switch``)
+   * - DR10
+     - A passing s11_db meets a lone negative max only by being negative, which signoff fails unless the bench lists it.
+     - low
+     - The tones bench lists s11_db under ``as_printed``.
+     - the s11 row, with the tones bench (``tiaro:stretch:s11``)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With capacitors only across the output pairs, rf has no return path while one branch conducts, so the pole is set by strays (about fLO Cp / (pi C)) and rf is not loaded out of band. Added capacitance at the outputs, such as a baseband amplifier's, moves the pole and the suppression falls.
+     - high
+     - Held in the ideal-switch study (see the baseband load study). Every output now has a unit to vss, and every pair four units across it, so the pole follows Cs + 2 Cd per node and no longer depends on strays.
+     - the baseband load study run; the rf impedance check at 1 MHz and 44 MHz offset with the tones bench (``tiaro:bench:rf_impedance``)
+   * - R2
+     - A reference tone at carrier minus 1 MHz, separated from the IM3 product at carrier plus 1 MHz by frequency sign alone, puts its image exactly on the IM3 product. With 2 deg of I/Q error the image can lower the measured IM3 by 2 dB, so a mixer with a true IIP3 of -4.3 dBm reads -3.3 dBm and passes.
+     - high
+     - Not built yet. The twotone bench must place the reference in a bin whose image also misses the IM3 bin (carrier plus 3 MHz, for example), and must not rely on frequency sign alone.
+     - the twotone bench (``tiaro:bench:iip3_reference``)
+   * - R3
+     - Every bench presets the divider from ``.ic``, so a divider whose latches come up with equal outputs and never separate, at slow process, -40 C and 1.08 V for instance, would pass every row and fail in use.
+     - high
+     - Not built yet. The divider gets a start-up run of its extracted netlist from a supply ramp with the latch outputs forced equal and then released, which must give correct quadrature within a stated number of cycles, also at slow process, cold and low supply.
+     - the divider's start-up run (``tiaro:bench:startup``)
+   * - R4
+     - At the plan's 0.515 s/ns, 123 quadrature runs of 30 ns take 32 core-minutes against the 15 allowed for both kits, and two noise records take 17 core-minutes, so the total reaches about 124 core-minutes before SKY130 and before extraction slows the runs.
+     - medium
+     - Held, and worse than stated. The extracted core with ideal LO runs at 0.75 s/ns (0.10 s/ns on its schematic), and a schematic divider and driver prototype on the extracted core at 0.97 to 1.17 s/ns (see the bench notes). At that speed 123 quadrature runs of 30 ns take 60 to 72 core-minutes and twelve tones and twotone runs of 1.22 us take 236 to 285. The long benches must use the shorter least-squares window that the plan allows, and the phase and noise methods must be chosen to fit. The extracted divider and drivers do not exist yet.
+     - the bench notes; the budget stays open (``tiaro:budget:prototype``, ``tiaro:budget:ci``)

@@ -1,0 +1,4 @@
+kit = "sg13g2"
+
+[mixer
+length_um = 0.13

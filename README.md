@@ -1,0 +1,32 @@
+# Tiaro
+
+Tiaro sizes, draws and signs off the mixer-first core of an ultra-low-power receiver: a quadrature passive sampling mixer with AND-function LO gating and baseband capacitors, its LO drivers and a divide-by-two, at 2440 MHz on IHP SG13G2 and 915 MHz on SKY130. Each block is a typed design object from which one generator writes the SPICE subcircuit, the GDS and the LEF.
+
+## Use
+
+On a fresh machine, from the repository root:
+
+    make          # builds every view of every kit from designs/<kit>.toml into build/<kit>/
+    make test     # runs the tests
+
+Both create a virtual environment in .venv from requirements.txt on first use.
+
+## Tools
+
+Tiaro needs Python 3.11, ngspice 45, Magic, Netgen, KLayout and the PDKs under `$PDK_ROOT` (ihp-sg13g2, sky130A). Sign-off is the command `signoff`, which the project configures in `signoff/mixer_<kit>.toml` and does not ship:
+
+    signoff run signoff/mixer_sg13g2.toml
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds every row, cell and fault of the specification that is not met or not built yet. `.ci/run` runs the tests, builds the views, runs each configuration whole and prints the pending list.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `tiaro/` | the Python package: kits, design objects, views, measurement, studies |
+| `designs/` | sizing per kit |
+| `benches/<kit>/` | ngspice decks |
+| `signoff/` | configurations, the locked limits and the pending list |
+| `lef/<kit>/` | committed LEF views, held equal to the rebuilt ones |
+| `doc/` | design notes, bench notes, the design review table |
+| `tests/` | pytest, with `cases/` for inputs the project writes and `fixtures/` for files from elsewhere |
