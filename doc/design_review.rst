@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had only the requirements and the plan. The first review worked concrete cases through ideal-switch models of the four-path mixer and short ngspice probes with the kits' models. The second review read the plan and the specification and simulated nothing. Each finding is listed below with the case that fails, its severity, the fix taken into the plan or the design, and the test or run that covers it. Where that test or run belongs to a later work step, the item stands in ``signoff/pending`` under the name given.
+The plan was reviewed twice by reviewers who had only the requirements and the plan, the first time before any design work. The first review worked concrete cases through ideal-switch models of the four-path mixer and short ngspice probes with the kits' models. The second review read the plan and the specification and simulated nothing. Each finding is listed below with the case that fails, its severity, the fix taken into the plan or the design, and the test or run that covers it. Where that test or run belongs to a later work step, the item stands in ``signoff/pending`` under the name given.
 
 First review
 ------------

@@ -3,7 +3,7 @@ from tiaro.sizing import MixerSizing
 
 CORE_PORTS = ["rf", "lo_ip", "lo_in", "lo_qp", "lo_qn", "bb_ip", "bb_in", "bb_qp", "bb_qn", "vss"]
 
-# half a is clocked I first, half b Q first; each output is fed once from each half
+# half a is clocked I first and half b Q first, each output fed once from each half
 FIRST = {
     "a": [("fa_p", "lo_ip", "na_p"), ("fa_n", "lo_in", "na_n")],
     "b": [("fb_p", "lo_qp", "nb_p"), ("fb_n", "lo_qn", "nb_n")],

@@ -236,7 +236,7 @@ def capacitor(canvas: Canvas, device: Device, x0: int, y0: int, facing: int, tab
             y = start_y + row * (via + space)
             canvas.box("vmim", x, y, x + via, y + via)
 
-    # bottom plate: a Metal5 tab off the plate; top plate: a TopMetal1 tab down onto a Metal5 island
+    # plate tabs, the top plate through TopMetal1 and TopVia1 onto a Metal5 island
     edge = plate.bottom if facing < 0 else plate.top
     clear = 1000
     island = 1600

@@ -8,7 +8,7 @@ LOWER_TRACKS = ["lo_ip", "lo_in", "lo_qp", "lo_qn", "rf", "bb_ip", "bb_in", "bb_
 UPPER_TRACKS = ["na_p", "na_n", "nb_p", "nb_n"]
 LEFT_PORTS = ["rf", "lo_ip", "lo_in", "lo_qp", "lo_qn"]
 
-# bus order from the switches outward; the supply is nearest the capacitors
+# buses from the switches outward, supply nearest the capacitors
 I_BUSES = ["bb_ip", "bb_in", "vss"]
 Q_BUSES = ["bb_qp", "bb_qn", "vss"]
 
@@ -92,7 +92,7 @@ def draw(kit, block: Block) -> Canvas:
         canvas.box("metal2", gate.left, gate.top, gate.right, track - 150)
         canvas.cut("via2", gate.center().x, track)
 
-    # capacitor rows; the I row lies below the switches, the Q row above
+    # capacitor rows, I below the switches and Q above
     units = {"i": [], "q": []}
     for pair, positive, negative in (("i", "ip", "in"), ("q", "qp", "qn")):
         shunt = [device for device in block.devices if device.name.startswith(f"cs_{positive}")]
