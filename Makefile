@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 KITS := sg13g2
 BUILD := build
 
-.PHONY: all views test signoff study clean
+.PHONY: all views test signoff study characterise sizing proofs clean
 
 all: views
 
@@ -21,6 +21,16 @@ test: $(VENV)/.installed
 
 signoff: views
 	for kit in $(KITS); do signoff run signoff/mixer_$$kit.toml || exit 1; done
+
+characterise: $(VENV)/.installed
+	$(PY) -m tiaro.characterise sg13g2 sky130
+
+sizing: $(VENV)/.installed
+	$(PY) -m tiaro.size sg13g2
+
+proofs: $(VENV)/.installed
+	$(PY) -m tiaro.proofs write
+	$(PY) -m tiaro.proofs run
 
 study: $(VENV)/.installed
 	$(PY) -m tiaro.studies.baseband_load

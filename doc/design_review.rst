@@ -34,7 +34,7 @@ First review
      - Behind the L-section match, 10.85 pF per output gives only 15.0 to 16.1 dB of suppression at 44 MHz, because the network does not present the source resistance at 3, 5 and 7 times the carrier. About 19.5 pF is needed.
      - high
      - The pole equation includes the network's impedance at the odd harmonics up to the 7th, and its proof runs with the network in place.
-     - the pole proof of the sizing equations (``tiaro:equations``)
+     - the pole proof of the sizing equations (``tests/test_proofs.py``), whose time constants agree with ngspice within 15 % behind an L-section on both kits except the SG13G2 long-channel core, a listed miss (``tiaro:proofs:pole_long_channel``)
    * - DR5
      - IIP3 computed with a gain referred to the rf pin reads 5 log10(R_in / 50) dB low (4.5 dB at 400 ohm), and a gain tone at carrier plus 1 MHz lands in the IM3 bin.
      - medium
@@ -44,7 +44,7 @@ First review
      - The mixer's input impedance depends on the network that drives it (106 ohm from a stiff source, 311 ohm from 50 ohm, 817 - 681j ohm from 300 ohm), so a one-shot match gives S11 of -6.8 to -10.8 dB.
      - medium
      - The network is found by fixed-point iteration with the network in place, at tt on the schematic, then frozen.
-     - a test that the frozen network gives S11 of at most -10 dB at tt, with the tones bench (``tiaro:stretch:s11``)
+     - the fixed point on the harmonic model (``tiaro.equations.match``, tested in ``tests/test_equations.py``) gives the first network in ``designs/sg13g2.toml``; a test that the frozen network gives S11 of at most -10 dB at tt on the transistor tones bench comes with that bench (``tiaro:stretch:s11``)
    * - DR7
      - One 1 us trnoise record gives one exponentially distributed 1 MHz bin, so the noise figure scatters by about 5.6 dB and reads 2.5 dB low on average.
      - medium

@@ -24,7 +24,7 @@ def build(design_path: str | Path, output: str | Path, kit_name: str | None = No
     try:
         for block in blocks(kit, design):
             canvas = mixer_layout.draw(kit, block)
-            (staging / f"{block.name}.spice").write_text(spice.netlist(block, source))
+            (staging / f"{block.name}.spice").write_text(spice.netlist(block, kit, source))
             canvas.layout.write(str(staging / f"{block.name}.gds"))
             (staging / f"{block.name}.lef").write_text(lef.abstract(canvas, block.ports, source))
         if output.exists():

@@ -1,5 +1,5 @@
 import tomllib
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 
@@ -19,9 +19,28 @@ class MixerSizing:
 
 
 @dataclass(frozen=True)
+class DriverSizing:
+    length_um: float
+    nmos_um: tuple[float, ...]
+    pmos_um: tuple[float, ...]
+    nmos_fingers: tuple[int, ...]
+    pmos_fingers: tuple[int, ...]
+
+
+@dataclass(frozen=True)
+class MatchSizing:
+    source_ohm: float
+    inductance_nh: float
+    capacitance_ff: float
+
+
+@dataclass(frozen=True)
 class Sizing:
     kit: str
     mixer: MixerSizing
+    drivers: DriverSizing | None = None
+    match: MatchSizing | None = None
+    predicted: dict[str, float] = field(default_factory=dict)
 
 
 def _section(data: dict, name: str, kind):
@@ -47,6 +66,44 @@ def _section(data: dict, name: str, kind):
     return kind(**values)
 
 
+def _drivers(data: dict) -> DriverSizing | None:
+    if "drivers" not in data:
+        return None
+    table = data["drivers"]
+    if not isinstance(table, dict):
+        raise SizingError("[drivers] is not a table")
+    expected = {"length_um", "nmos_um", "pmos_um", "nmos_fingers", "pmos_fingers"}
+    if set(table) != expected:
+        raise SizingError(f"[drivers] needs exactly {sorted(expected)}")
+    length = table["length_um"]
+    if isinstance(length, bool) or not isinstance(length, (int, float)) or length <= 0:
+        raise SizingError(f"[drivers] length_um is not a positive number: {length!r}")
+    lists = {}
+    for name in ("nmos_um", "pmos_um", "nmos_fingers", "pmos_fingers"):
+        values = table[name]
+        kind = int if name.endswith("fingers") else (int, float)
+        if (not isinstance(values, list) or not values
+                or any(isinstance(value, bool) or not isinstance(value, kind) or value <= 0 for value in values)):
+            raise SizingError(f"[drivers] {name} is not a list of positive numbers")
+        lists[name] = tuple(values)
+    if len({len(values) for values in lists.values()}) != 1:
+        raise SizingError("[drivers] lists differ in length")
+    return DriverSizing(float(length), tuple(map(float, lists["nmos_um"])), tuple(map(float, lists["pmos_um"])),
+                        lists["nmos_fingers"], lists["pmos_fingers"])
+
+
+def _numbers(data: dict, name: str) -> dict[str, float]:
+    if name not in data:
+        return {}
+    table = data[name]
+    if not isinstance(table, dict):
+        raise SizingError(f"[{name}] is not a table")
+    for key, value in table.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SizingError(f"[{name}] {key} is not a number: {value!r}")
+    return {key: float(value) for key, value in table.items()}
+
+
 def load(path: str | Path) -> Sizing:
     path = Path(path)
     try:
@@ -57,4 +114,9 @@ def load(path: str | Path) -> Sizing:
         raise SizingError(f"sizing file {path} is not valid TOML: {error}") from None
     if not isinstance(data.get("kit"), str):
         raise SizingError(f"sizing file {path} names no kit")
-    return Sizing(kit=data["kit"], mixer=_section(data, "mixer", MixerSizing))
+    unknown = sorted(set(data) - {"kit", "mixer", "drivers", "match", "predicted"})
+    if unknown:
+        raise SizingError(f"sizing file {path} has unknown tables {unknown}")
+    match = _section(data, "match", MatchSizing) if "match" in data else None
+    return Sizing(kit=data["kit"], mixer=_section(data, "mixer", MixerSizing), drivers=_drivers(data),
+                  match=match, predicted=_numbers(data, "predicted"))

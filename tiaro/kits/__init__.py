@@ -1,6 +1,6 @@
 import importlib
 
-KITS = ("sg13g2",)
+KITS = ("sg13g2", "sky130")
 
 
 class KitError(ValueError):

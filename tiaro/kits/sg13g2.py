@@ -38,9 +38,9 @@ LEF_NAMES = {
 }
 
 CORNERS = {
-    "tt": Corner("tt", "mos_tt", 1.2, 27, "cap_typ"),
-    "ss_hot": Corner("ss_hot", "mos_ss", 1.08, 85, "cap_wcs"),
-    "ff_cold": Corner("ff_cold", "mos_ff", 1.32, -40, "cap_bcs"),
+    "tt": Corner("tt", "tt", 1.2, 27, "typ"),
+    "ss_hot": Corner("ss_hot", "ss", 1.08, 85, "wcs"),
+    "ff_cold": Corner("ff_cold", "ff", 1.32, -40, "bcs"),
 }
 
 
@@ -52,8 +52,23 @@ def _rules():
     return {key: value for key, value in table.items() if isinstance(value, (int, float))}
 
 
-def load():
+def _models(corner: Corner) -> list[str]:
     models = PDK / "libs.tech/ngspice/models"
+    return [
+        f".lib '{models}/cornerMOSlv.lib' mos_{corner.process}",
+        f".lib '{models}/cornerCAP.lib' cap_{corner.passive}",
+    ]
+
+
+def _mos(width: float, length: float, fingers: int) -> str:
+    return f"w={width:.6g}u l={length:.6g}u ng={fingers}"
+
+
+def _cap(width: float, length: float) -> str:
+    return f"w={width:.6g}u l={length:.6g}u"
+
+
+def load():
     osdi = PDK / "libs.tech/ngspice/osdi"
     return Kit(
         name="sg13g2",
@@ -62,19 +77,20 @@ def load():
         pmos="sg13_lv_pmos",
         capacitor="cap_cmim",
         vdd=1.2,
+        vdd_range=(1.08, 1.32),
         carrier_hz=2440e6,
         min_length_um=0.13,
+        min_width_um=0.15,
         cap_density_ff_um2=1.5,
+        corners=CORNERS,
+        model_lines=_models,
+        mos_parameters=_mos,
+        cap_parameters=_cap,
+        spice_init=[f"osdi '{osdi}/psp103.osdi'"],
         layers=LAYERS,
         pin_datatype=PIN_DATATYPE,
         metals=METALS,
         cuts=CUTS,
         lef_names=LEF_NAMES,
         rules=_rules(),
-        corners=CORNERS,
-        spice_init=[f"osdi '{osdi}/psp103.osdi'", f"osdi '{osdi}/psp103_nqs.osdi'"],
-        spice_libs=lambda corner: [
-            f".lib '{models}/cornerMOSlv.lib' {corner.mos}",
-            f".lib '{models}/cornerCAP.lib' {corner.cap}",
-        ],
     )

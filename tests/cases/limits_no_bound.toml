@@ -1,0 +1,4 @@
+[[spec]]
+name = "s11"
+figure = "tones.s11_db"
+unit = "dB"

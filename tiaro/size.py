@@ -1,0 +1,245 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from tiaro import corners, devices, equations, kits
+from tiaro.corners import Limit, Result
+from tiaro.sizing import MixerSizing
+
+ROOT = Path(__file__).resolve().parents[1]
+WANTED_HZ = 1e6
+BLOCKER_HZ = 44e6
+FLAT_HZ = 1e3
+FINGER_STEP_UM = 0.05
+
+
+class SizeError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Targets:
+    lo_power_w: float
+    power_margin: float
+    divider_w: float
+    wire_per_phase_f: float
+    suppression_db: float
+    suppression_margin_db: float
+    droop_db: float
+    gain_db: float
+    finger_min_um: float
+    finger_max_um: float
+    driver_first_nmos_um: float
+    driver_p_ratio: float
+    driver_fanout: float
+    driver_finger_um: float
+    first_fingers: int = 6
+    second_fingers: int = 4
+    shunt_units: int = 1
+    pair_units: int = 4
+    source_ohm: float = 50.0
+    q_max: float = 5.0
+
+    @property
+    def power_budget_w(self) -> float:
+        """What the switch gates, the drivers and the LO wiring may draw at the nominal supply."""
+        return self.lo_power_w * (1 - self.power_margin) - self.divider_w
+
+
+# the divider allowance follows the current-mode latch probes and the wiring allowance is a goal
+# for the repaired core's LO pins, until the drawn divider and the extracted top cell replace them
+TARGETS = {
+    "sg13g2": Targets(lo_power_w=1e-3, power_margin=0.10, divider_w=0.30e-3, wire_per_phase_f=10e-15,
+                      suppression_db=20.0, suppression_margin_db=1.5, droop_db=1.0, gain_db=-3.0,
+                      finger_min_um=0.3, finger_max_um=4.8, driver_first_nmos_um=0.5, driver_p_ratio=2.0,
+                      driver_fanout=4.0, driver_finger_um=1.2),
+}
+
+
+@dataclass(frozen=True)
+class Design:
+    kit: str
+    mixer: MixerSizing
+    driver: equations.Driver
+    network: equations.LSection
+    predicted: dict[str, float]
+
+
+def _mixer(targets: Targets, length: float, finger: float, side: float) -> MixerSizing:
+    return MixerSizing(length_um=length, finger_width_um=finger, first_fingers=targets.first_fingers,
+                       second_fingers=targets.second_fingers, unit_cap_side_um=side,
+                       shunt_units=targets.shunt_units, pair_units=targets.pair_units)
+
+
+def _driver(data, targets: Targets, length: float, mixer: MixerSizing) -> equations.Driver:
+    load = equations.phase_gate_capacitance(data, mixer) + targets.wire_per_phase_f
+    return equations.taper(data, load, targets.driver_first_nmos_um, targets.driver_p_ratio, length,
+                           targets.driver_fanout, targets.driver_finger_um)
+
+
+def choose_switches(kit, data, targets: Targets) -> float:
+    """The widest finger whose switch gates, drivers and wiring fit the power budget."""
+    length = kit.min_length_um
+    chosen = None
+    steps = round((targets.finger_max_um - targets.finger_min_um) / FINGER_STEP_UM)
+    for step in range(steps + 1):
+        finger = round(targets.finger_min_um + step * FINGER_STEP_UM, 3)
+        mixer = _mixer(targets, length, finger, 1.0)
+        power = equations.lo_power(data, mixer, _driver(data, targets, length, mixer),
+                                   targets.wire_per_phase_f, kit.carrier_hz, kit.vdd)
+        if power["total"] <= targets.power_budget_w:
+            chosen = finger
+    if chosen is None:
+        raise SizeError(f"{kit.name}: no switch fits {targets.power_budget_w * 1e3:.3f} mW")
+    return chosen
+
+
+def evaluate(kit, corner_data: dict, targets: Targets, mixer: MixerSizing):
+    """The tt-matched network and the figures of every corner, for one sizing."""
+    tt = corner_data["tt"]
+    model = equations.FourPath(equations.Resistive(targets.source_ohm), equations.branch_resistance(tt, mixer),
+                               equations.node_capacitance(tt, mixer), kit.carrier_hz)
+    network, _ = equations.match(model, targets.source_ohm, kit.carrier_hz + WANTED_HZ, targets.q_max)
+    results = []
+    for name, data in corner_data.items():
+        model = equations.FourPath(network, equations.branch_resistance(data, mixer),
+                                   equations.node_capacitance(data, mixer), kit.carrier_hz)
+        wanted = model.response(WANTED_HZ)
+        results.append(Result(name, None, {
+            "suppression_db": model.suppression_db(WANTED_HZ, BLOCKER_HZ),
+            "droop_db": 20 * math.log10(abs(model.response(FLAT_HZ).baseband) / abs(wanted.baseband)),
+            "gain_db": wanted.gain_db,
+            "s11_db": network.s11_db(kit.carrier_hz + WANTED_HZ, wanted.input_impedance),
+            "time_constant_ns": model.time_constant() * 1e9,
+            "branch_ohm": model.switch_ohm,
+            "node_pf": model.node_capacitance * 1e12,
+        }))
+    return network, results
+
+
+def limits(targets: Targets) -> list[Limit]:
+    return [
+        Limit("suppression", "suppression_db", min=targets.suppression_db + targets.suppression_margin_db),
+        Limit("droop", "droop_db", max=targets.droop_db),
+        Limit("gain", "gain_db", min=targets.gain_db),
+    ]
+
+
+def _holds(kit, corner_data, targets, length, finger, side) -> bool:
+    try:
+        _, results = evaluate(kit, corner_data, targets, _mixer(targets, length, finger, side))
+    except equations.EquationError:
+        return False
+    worst = corners.reduce(limits(targets), results)
+    return worst["suppression"].holds and worst["gain"].holds
+
+
+def size(kit_name: str) -> Design:
+    if kit_name not in TARGETS:
+        kits.load(kit_name)
+        raise SizeError(f"{kit_name} has no sizing targets yet")
+    kit, targets = kits.load(kit_name), TARGETS[kit_name]
+    corner_data = {name: devices.load(kit_name, name) for name in kit.corners}
+    tt = corner_data["tt"]
+    length = kit.min_length_um
+    finger = choose_switches(kit, tt, targets)
+
+    # least capacitor for the suppression at every corner, then the droop must still hold
+    sides = [float(side) for side in range(5, 205, 5)]
+    high = next((side for side in sides if _holds(kit, corner_data, targets, length, finger, side)), None)
+    if high is None:
+        raise SizeError(f"{kit_name}: no capacitor up to a {sides[-1]:g} um unit meets the suppression")
+    low = high - 5.0
+    while high - low > 0.05:
+        middle = (low + high) / 2
+        low, high = (low, middle) if _holds(kit, corner_data, targets, length, finger, middle) else (middle, high)
+    side = math.ceil(high * 20) / 20
+    mixer = _mixer(targets, length, finger, side)
+    network, results = evaluate(kit, corner_data, targets, mixer)
+    worst = corners.reduce(limits(targets), results)
+    if not all(item.holds for item in worst.values()):
+        failing = ", ".join(f"{name} {item.value:.3g} at {item.corner}" for name, item in worst.items()
+                            if not item.holds)
+        raise SizeError(f"{kit_name}: the least capacitor for the suppression misses {failing}")
+
+    driver = _driver(tt, targets, length, mixer)
+    power = equations.lo_power(tt, mixer, driver, targets.wire_per_phase_f, kit.carrier_hz, kit.vdd,
+                               targets.divider_w)
+    typical = next(result.figures for result in results if result.corner == "tt")
+    unit = mixer.unit_cap_side_um
+    predicted = {
+        "branch_ohm_tt": typical["branch_ohm"],
+        "node_pf_tt": typical["node_pf"],
+        "time_constant_ns_tt": typical["time_constant_ns"],
+        "gain_db_tt": typical["gain_db"],
+        "s11_db_tt": typical["s11_db"],
+        "suppression_db_worst": worst["suppression"].value,
+        "droop_db_worst": worst["droop"].value,
+        "switch_gates_mw": power["switch_gates"] * 1e3,
+        "drivers_mw": power["drivers"] * 1e3,
+        "wiring_allowance_mw": power["wiring"] * 1e3,
+        "divider_allowance_mw": power["divider"] * 1e3,
+        "lo_power_mw": power["total"] * 1e3,
+        "capacitor_area_um2": unit * unit * (4 * mixer.shunt_units + 2 * mixer.pair_units),
+    }
+    return Design(kit_name, mixer, driver, network, predicted)
+
+
+def render(design: Design) -> str:
+    mixer, stages = design.mixer, design.driver.stages
+
+    def numbers(values) -> str:
+        return "[" + ", ".join(f"{value:g}" for value in values) + "]"
+
+    lines = [
+        f"# generated by python -m tiaro.size {design.kit} from the sizing equations and "
+        f"tiaro/kits/data/{design.kit}.toml; do not edit",
+        f'kit = "{design.kit}"',
+        "",
+        "[mixer]",
+        f"length_um = {mixer.length_um:g}",
+        f"finger_width_um = {mixer.finger_width_um:g}",
+        f"first_fingers = {mixer.first_fingers}",
+        f"second_fingers = {mixer.second_fingers}",
+        f"unit_cap_side_um = {mixer.unit_cap_side_um:g}",
+        f"shunt_units = {mixer.shunt_units}",
+        f"pair_units = {mixer.pair_units}",
+        "",
+        "[drivers]",
+        f"length_um = {stages[0].length_um:g}",
+        f"nmos_um = {numbers(stage.nmos_um for stage in stages)}",
+        f"pmos_um = {numbers(stage.pmos_um for stage in stages)}",
+        f"nmos_fingers = {numbers(stage.fingers_n for stage in stages)}",
+        f"pmos_fingers = {numbers(stage.fingers_p for stage in stages)}",
+        "",
+        "[match]",
+        f"source_ohm = {design.network.source_ohm:g}",
+        f"inductance_nh = {design.network.inductance * 1e9:.4f}",
+        f"capacitance_ff = {design.network.capacitance * 1e15:.2f}",
+        "",
+        "[predicted]",
+        *(f"{name} = {value:.4g}" for name, value in design.predicted.items()),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m tiaro.size", description="first sizing from the equations")
+    parser.add_argument("kit")
+    parser.add_argument("--output", help="sizing file to write (default designs/<kit>.toml)")
+    arguments = parser.parse_args(argv)
+    try:
+        design = size(arguments.kit)
+    except (SizeError, kits.KitError, devices.DeviceError, equations.EquationError) as error:
+        print(f"tiaro.size: {error}", file=sys.stderr)
+        return 2
+    output = Path(arguments.output or ROOT / "designs" / f"{arguments.kit}.toml")
+    output.write_text(render(design))
+    print(output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

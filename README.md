@@ -11,6 +11,12 @@ On a fresh machine, from the repository root:
 
 Both create a virtual environment in .venv from requirements.txt on first use.
 
+The sizing file and the data behind it are generated and committed. They are remade, in this order, with
+
+    make characterise   # device data of both kits from ngspice, tiaro/kits/data/<kit>.toml
+    make sizing         # first sizing from the equations, designs/sg13g2.toml
+    make proofs         # the equations against ngspice on unequal devices, decks in tests/cases/
+
 ## Tools
 
 Tiaro needs Python 3.11, ngspice 45, Magic, Netgen, KLayout and the PDKs under `$PDK_ROOT` (ihp-sg13g2, sky130A). Sign-off is the command `signoff`, which the project configures in `signoff/mixer_<kit>.toml` and does not ship:
@@ -23,8 +29,8 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 | path | contents |
 |---|---|
-| `tiaro/` | the Python package: kits, design objects, views, measurement, studies |
-| `designs/` | sizing per kit |
+| `tiaro/` | the Python package: kits and their device data, design objects, equations, corner reducer, views, measurement, studies |
+| `designs/` | generated sizing per kit |
 | `benches/<kit>/` | ngspice decks |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `lef/<kit>/` | committed LEF views, held equal to the rebuilt ones |
