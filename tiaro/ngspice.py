@@ -76,7 +76,7 @@ def run_all(jobs: list[Job], workers: int | None = None) -> list[str]:
     folders = [Path(job.folder).resolve() for job in jobs]
     if len(set(folders)) != len(folders):
         raise SimulationError("every run needs a folder of its own")
-    workers = max(1, min(workers or os.cpu_count() or 1, len(jobs) or 1))
+    workers = max(1, min(workers or len(os.sched_getaffinity(0)), len(jobs) or 1))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run, job) for job in jobs]
     logs, failures = [], []
