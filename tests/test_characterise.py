@@ -91,3 +91,11 @@ def test_small_table_interpolates_by_hand(cases):
     assert data.nmos.resistance(2.4, 0.165, 2, 1.2) == pytest.approx(790 / 2.4)
     assert data.nmos.resistance(2.4, 0.13, 2, 1.15) == pytest.approx(710 / 2.4)
     assert data.capacitor(10, 10) == pytest.approx((150 + 1.6) * 1e-15)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_missing_pdk_root_fails(kit, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(FileNotFoundError, match="PDK_ROOT is not set"):
+        model = kits.load(kit)
+        model.header(model.corner("tt"))

@@ -252,7 +252,7 @@ def main(argv=None) -> int:
     try:
         for name in arguments.kits:
             print(characterise(name, Path(arguments.output), arguments.jobs))
-    except (kits.KitError, ngspice.SimulationError, CharacteriseError) as error:
+    except (kits.KitError, ngspice.SimulationError, CharacteriseError, FileNotFoundError) as error:
         print(f"tiaro.characterise: {error}", file=sys.stderr)
         return 2
     return 0

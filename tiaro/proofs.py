@@ -384,7 +384,7 @@ def main(argv=None) -> int:
         for kit_name in arguments.kits:
             results += run(kit_name, Path(arguments.output), TOLERANCES, arguments.jobs)
     except (ProofError, ngspice.SimulationError, device_data.DeviceError, equations.EquationError,
-            kits.KitError) as error:
+            kits.KitError, FileNotFoundError) as error:
         print(f"tiaro.proofs: {error}", file=sys.stderr)
         return 2
     print(table(results))

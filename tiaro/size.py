@@ -232,7 +232,8 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     try:
         design = size(arguments.kit)
-    except (SizeError, kits.KitError, devices.DeviceError, equations.EquationError) as error:
+    except (SizeError, kits.KitError, devices.DeviceError, equations.EquationError,
+            FileNotFoundError) as error:
         print(f"tiaro.size: {error}", file=sys.stderr)
         return 2
     output = Path(arguments.output or ROOT / "designs" / f"{arguments.kit}.toml")

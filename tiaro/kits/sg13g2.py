@@ -4,7 +4,13 @@ from pathlib import Path
 
 from tiaro.kits.kit import Corner, Kit
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+def _pdk() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise FileNotFoundError("PDK_ROOT is not set")
+    return Path(root) / "ihp-sg13g2"
+
 
 # gds layer, datatype
 LAYERS = {
@@ -45,7 +51,7 @@ CORNERS = {
 
 
 def _rules():
-    path = PDK / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+    path = _pdk() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
     if not path.exists():
         raise FileNotFoundError(f"sg13g2 rule table not found at {path}")
     table = json.loads(path.read_text())["drc_rules"]
@@ -53,7 +59,7 @@ def _rules():
 
 
 def _models(corner: Corner) -> list[str]:
-    models = PDK / "libs.tech/ngspice/models"
+    models = _pdk() / "libs.tech/ngspice/models"
     return [
         f".lib '{models}/cornerMOSlv.lib' mos_{corner.process}",
         f".lib '{models}/cornerCAP.lib' cap_{corner.passive}",
@@ -69,7 +75,7 @@ def _cap(width: float, length: float) -> str:
 
 
 def load():
-    osdi = PDK / "libs.tech/ngspice/osdi"
+    osdi = _pdk() / "libs.tech/ngspice/osdi"
     return Kit(
         name="sg13g2",
         signoff_kit="ihp-sg13g2",

@@ -4,8 +4,13 @@ from pathlib import Path
 
 from tiaro.kits.kit import Corner, Kit
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-LIBRARY = PDK / "libs.tech/combined/sky130.lib.spice"
+
+def _pdk() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise FileNotFoundError("PDK_ROOT is not set")
+    return Path(root) / "sky130A"
+
 
 CORNERS = {
     "tt": Corner("tt", "tt", 1.8, 27, "typ"),
@@ -33,9 +38,10 @@ def _section(path: Path, name: str) -> list[str]:
 
 
 def _models(corner: Corner) -> list[str]:
-    if not LIBRARY.exists():
-        raise FileNotFoundError(f"sky130 model library not found at {LIBRARY}")
-    cards = _section(LIBRARY, corner.process)
+    library = _pdk() / "libs.tech/combined/sky130.lib.spice"
+    if not library.exists():
+        raise FileNotFoundError(f"sky130 model library not found at {library}")
+    cards = _section(library, corner.process)
     if corner.passive == "typ":
         return cards
 
@@ -49,7 +55,7 @@ def _models(corner: Corner) -> list[str]:
         card = card.replace("res_typical__cap_typical", f"res_{level}__cap_{level}")
         swapped.append(card)
     if swapped == cards:
-        raise ValueError(f"section {corner.process} of {LIBRARY} names no passive corner to replace")
+        raise ValueError(f"section {corner.process} of {library} names no passive corner to replace")
     return swapped
 
 
