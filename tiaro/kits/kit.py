@@ -1,5 +1,15 @@
+import os
 from dataclasses import dataclass, field
+from pathlib import Path
 from typing import Callable
+
+
+def pdk(folder: str) -> Path:
+    """A kit's folder under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise FileNotFoundError("PDK_ROOT is not set")
+    return Path(root) / folder
 
 
 @dataclass(frozen=True)

@@ -1,16 +1,6 @@
 import json
-import os
-from pathlib import Path
 
-from tiaro.kits.kit import Corner, Kit
-
-
-def _pdk() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FileNotFoundError("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2"
-
+from tiaro.kits.kit import Corner, Kit, pdk
 
 # gds layer, datatype
 LAYERS = {
@@ -51,7 +41,7 @@ CORNERS = {
 
 
 def _rules():
-    path = _pdk() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+    path = pdk("ihp-sg13g2") / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
     if not path.exists():
         raise FileNotFoundError(f"sg13g2 rule table not found at {path}")
     table = json.loads(path.read_text())["drc_rules"]
@@ -59,7 +49,7 @@ def _rules():
 
 
 def _models(corner: Corner) -> list[str]:
-    models = _pdk() / "libs.tech/ngspice/models"
+    models = pdk("ihp-sg13g2") / "libs.tech/ngspice/models"
     return [
         f".lib '{models}/cornerMOSlv.lib' mos_{corner.process}",
         f".lib '{models}/cornerCAP.lib' cap_{corner.passive}",
@@ -75,7 +65,7 @@ def _cap(width: float, length: float) -> str:
 
 
 def load():
-    osdi = _pdk() / "libs.tech/ngspice/osdi"
+    osdi = pdk("ihp-sg13g2") / "libs.tech/ngspice/osdi"
     return Kit(
         name="sg13g2",
         signoff_kit="ihp-sg13g2",

@@ -1,16 +1,7 @@
-import os
 import re
 from pathlib import Path
 
-from tiaro.kits.kit import Corner, Kit
-
-
-def _pdk() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FileNotFoundError("PDK_ROOT is not set")
-    return Path(root) / "sky130A"
-
+from tiaro.kits.kit import Corner, Kit, pdk
 
 CORNERS = {
     "tt": Corner("tt", "tt", 1.8, 27, "typ"),
@@ -38,7 +29,7 @@ def _section(path: Path, name: str) -> list[str]:
 
 
 def _models(corner: Corner) -> list[str]:
-    library = _pdk() / "libs.tech/combined/sky130.lib.spice"
+    library = pdk("sky130A") / "libs.tech/combined/sky130.lib.spice"
     if not library.exists():
         raise FileNotFoundError(f"sky130 model library not found at {library}")
     cards = _section(library, corner.process)
