@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 KITS := sg13g2
 BUILD := build
 
-.PHONY: all views test signoff study characterise sizing proofs clean
+.PHONY: all views test signoff study characterise sizing proofs wiring clean
 
 all: views
 
@@ -27,6 +27,10 @@ characterise: $(VENV)/.installed
 
 sizing: $(VENV)/.installed
 	$(PY) -m tiaro.size sg13g2
+
+wiring: $(VENV)/.installed
+	$(PY) -m tiaro.parasitics build/signoff/mixer_sg13g2/netlists/tiaro_mixer_core.spice \
+		--summary designs/sg13g2_lo_wiring.toml
 
 proofs: $(VENV)/.installed
 	$(PY) -m tiaro.proofs write

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reviewers who had only the requirements and the plan, the first time before any design work. The first review worked concrete cases through ideal-switch models of the four-path mixer and short ngspice probes with the kits' models. The second review read the plan and the specification and simulated nothing. Each finding is listed below with the case that fails, its severity, the fix taken into the plan or the design, and the test or run that covers it. Where that test or run belongs to a later work step, the item stands in ``signoff/pending`` under the name given.
+The plan has had three reviews by reviewers who had only the requirements and the plan. The first, before any design work, worked concrete cases through ideal-switch models of the four-path mixer and short ngspice probes with the kits' models. The second read the plan and the specification and simulated nothing. The third read the plan as revised after the first landing of the core, worked hand calculations on that core, and checked its findings against the extracted core where it could. Each finding is listed below with the case that fails, its severity, the fix taken into the plan or the design, and the test or run that covers it. Where that test or run belongs to a later work step, the item stands in ``signoff/pending`` under the name given.
 
 First review
 ------------
@@ -98,3 +98,41 @@ Second review
      - medium
      - Held, and worse than stated. The extracted core with ideal LO runs at 0.75 s/ns (0.10 s/ns on its schematic), and a schematic divider and driver prototype on the extracted core at 0.97 to 1.17 s/ns (see the bench notes). At that speed 123 quadrature runs of 30 ns take 60 to 72 core-minutes and twelve tones and twotone runs of 1.22 us take 236 to 285. The long benches must use the shorter least-squares window that the plan allows, and the phase and noise methods must be chosen to fit. The extracted divider and drivers do not exist yet.
      - the bench notes; the budget stays open (``tiaro:budget:prototype``, ``tiaro:budget:ci``)
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R5
+     - The first core ran its four LO lines side by side on Metal3 from the left edge along the switch row. Its extraction held about 11 fF between lo_ip and lo_in and between lo_qp and lo_qn (both anti-phase), 11 fF between lo_in and lo_qp and 12.9 fF from lo_qn to rf, so the LO wiring drew 0.60 mW at 1.2 V and 2440 MHz, more than twice the switch gates, and the lo_power row could not hold with any divider. The lone lo_qn coupling to rf leaked LO into the antenna.
+     - high
+     - Fixed in the core. The LO pins sit at the left end of the switch row, the lines run below the row only, in the order lo_ip, lo_qp, lo_in, lo_qn with a vss shield beside each, and every gate drop crosses the whole LO band so that the four phases carry the same metal. rf and the baseband lines run above the row, away from the LO. The extracted wiring now draws 0.14 mW, and rf couples 0.12 fF to each phase. The sizing counts the extracted wiring per phase in place of its former allowance.
+     - the per-pin table of ``python -m tiaro.parasitics`` on signoff's extraction (mixer core notes), ``designs/sg13g2_lo_wiring.toml`` regenerated and compared in ``.ci/run``, and the lo_leak goal of ``signoff/mixer_sg13g2.toml`` at the three corners
+   * - R6
+     - A short phase bench that takes the time constants from a DC step on rf moves all four outputs together, so the pair capacitors carry no current and the time constant reads more than ten times short. A 13.7 ps skew then reads about 0.3 deg instead of 3.7 deg, and a 10 % tolerance at one mismatch sample is below the reference bench's own step error.
+     - medium
+     - A tone near the carrier switched on at the start, with I and Q fitted over a short window. The method is validated against a tones run with step LO period/400 and reltol 1e-4 at the three corners, within 0.2 deg or 10 %, whichever is larger.
+     - the short phase bench's validation, not built yet (``tiaro:proofs:short_phase``)
+   * - R7
+     - The gain and suppression rows are defined on baseband I. A fit of I + jQ averages the two, and with a 13.7 ps skew the I and Q windows become 116 and 89 ps, their suppression differs by about 2 dB, and an I branch that fails by about 1 dB passes.
+     - medium
+     - The row figures are fitted on I alone, and a window shorter than 1 us is validated at the three corners and at a planted skew.
+     - the tones bench's window validation, not built yet (``tiaro:bench:tones_window``)
+   * - R8
+     - A current-mode latch with the kit's resistors as loads falls outside the specification's device list (sg13_lv_nmos, sg13_lv_pmos, cap_cmim), and the locked corners set the capacitor corner but not the resistor corner, so its swing and time constant would be signed off at typical resistance at every corner.
+     - medium
+     - The divider uses MOS loads only.
+     - the divider study and the drawn divider, not built yet (``tiaro:cells:divider``)
+   * - R9
+     - The CI budget summed to exactly 120 core-minutes, which treats the 60-minute requirement as a target, and it was planned on the faster of two hosts (0.31 to 0.35 s/ns on AMD EPYC against 0.72 to 0.82 s/ns on a 2.0 GHz Xeon). On the slower host the simulation alone would take about 250 core-minutes.
+     - high
+     - The plan keeps 60 minutes as the requirement and budgets about 96 core-minutes for both kits with 20 % margin, planned on the slower host, with windows of at most 0.6 us, klu, a step of LO period/60 and wider fingers.
+     - the step times that ``.ci/run`` prints at every landing, with the host's processor; the budget stays open until the long benches exist (``tiaro:budget:ci``)

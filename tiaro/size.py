@@ -1,6 +1,8 @@
 import argparse
+import dataclasses
 import math
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -48,14 +50,36 @@ class Targets:
         return self.lo_power_w * (1 - self.power_margin) - self.divider_w
 
 
-# the divider allowance follows the current-mode latch probes and the wiring allowance is a goal
-# for the repaired core's LO pins, until the drawn divider and the extracted top cell replace them
+# the divider allowance follows the current-mode latch probes until the drawn divider replaces it;
+# the LO wiring comes from the extracted core, see lo_wiring()
 TARGETS = {
-    "sg13g2": Targets(lo_power_w=1e-3, power_margin=0.10, divider_w=0.30e-3, wire_per_phase_f=10e-15,
+    "sg13g2": Targets(lo_power_w=1e-3, power_margin=0.10, divider_w=0.30e-3, wire_per_phase_f=math.nan,
                       suppression_db=20.0, suppression_margin_db=1.5, droop_db=1.0, gain_db=-3.0,
                       finger_min_um=0.3, finger_max_um=4.8, driver_first_nmos_um=0.5, driver_p_ratio=2.0,
                       driver_fanout=4.0, driver_finger_um=1.2),
 }
+
+
+def lo_wiring(kit_name: str, folder: Path = ROOT / "designs") -> float:
+    """Power-equivalent LO wiring per phase, in F, from the core's extraction summary."""
+    path = folder / f"{kit_name}_lo_wiring.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizeError(f"{path}: no LO wiring summary; run python -m tiaro.parasitics on the extracted core") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: {error}") from None
+    value = data.get("per_phase_ff")
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not 0 < value < 1e4:
+        raise SizeError(f"{path}: per_phase_ff is not a capacitance in fF")
+    return value * 1e-15
+
+
+def load_targets(kit_name: str, folder: Path = ROOT / "designs") -> Targets:
+    if kit_name not in TARGETS:
+        kits.load(kit_name)
+        raise SizeError(f"{kit_name} has no sizing targets yet")
+    return dataclasses.replace(TARGETS[kit_name], wire_per_phase_f=lo_wiring(kit_name, folder))
 
 
 @dataclass(frozen=True)
@@ -136,11 +160,9 @@ def _holds(kit, corner_data, targets, length, finger, side) -> bool:
     return worst["suppression"].holds and worst["gain"].holds
 
 
-def size(kit_name: str) -> Design:
-    if kit_name not in TARGETS:
-        kits.load(kit_name)
-        raise SizeError(f"{kit_name} has no sizing targets yet")
-    kit, targets = kits.load(kit_name), TARGETS[kit_name]
+def size(kit_name: str, folder: Path = ROOT / "designs") -> Design:
+    targets = load_targets(kit_name, folder)
+    kit = kits.load(kit_name)
     corner_data = {name: devices.load(kit_name, name) for name in kit.corners}
     tt = corner_data["tt"]
     length = kit.min_length_um
@@ -179,7 +201,7 @@ def size(kit_name: str) -> Design:
         "droop_db_worst": worst["droop"].value,
         "switch_gates_mw": power["switch_gates"] * 1e3,
         "drivers_mw": power["drivers"] * 1e3,
-        "wiring_allowance_mw": power["wiring"] * 1e3,
+        "lo_wiring_mw": power["wiring"] * 1e3,
         "divider_allowance_mw": power["divider"] * 1e3,
         "lo_power_mw": power["total"] * 1e3,
         "capacitor_area_um2": unit * unit * (4 * mixer.shunt_units + 2 * mixer.pair_units),

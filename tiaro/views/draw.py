@@ -123,8 +123,12 @@ class Transistor:
     gate_via: kdb.Box
 
 
-def transistor(canvas: Canvas, device: Device, x0: int, y0: int, gate_reach: int = 1000) -> Transistor:
-    """An NMOS with its fingers along y, sources at both ends, gates joined below the active."""
+def transistor(canvas: Canvas, device: Device, x0: int, y0: int, gate_reach: int = 1000,
+               gate_below: bool = False) -> Transistor:
+    """An NMOS with its fingers along y, sources at both ends, gates joined below the active.
+
+    The gate via sits gate_reach left of the active, or with gate_below under the middle of the strap.
+    """
     if device.fingers % 2:
         raise ValueError(f"{device.name}: an even finger count keeps the source at both ends")
     rule = canvas.kit.rule
@@ -177,8 +181,14 @@ def transistor(canvas: Canvas, device: Device, x0: int, y0: int, gate_reach: int
     strap = canvas.box("metal1", x0 - gate_reach, bar_bottom + rule("Cnt_d") - rule("M1_c1"),
                        gates[-1] + length, bar_top - rule("Cnt_d") + rule("M1_c1"))
     pad = rule("V1_a") + 2 * rule("V1_c1")
-    middle_y = strap.center().y
-    gate_via = canvas.box("metal1", x0 - gate_reach, middle_y - pad // 2, x0 - gate_reach + pad, middle_y + pad // 2)
+    if gate_below:
+        centre = (gates[0] + gates[-1] + length) // 2 - pad // 2
+        centre -= centre % 5
+        gate_via = canvas.box("metal1", centre, strap.bottom - pad, centre + pad, strap.bottom)
+    else:
+        middle_y = strap.center().y
+        gate_via = canvas.box("metal1", x0 - gate_reach, middle_y - pad // 2, x0 - gate_reach + pad,
+                              middle_y + pad // 2)
     canvas.cuts("via1", gate_via.left, gate_via.bottom, gate_via.right, gate_via.top, inset=rule("V1_c1"))
     return Transistor(active, columns[0::2], columns[1::2], stripe_top, stripe_bottom, strap, gate_via)
 
