@@ -141,3 +141,68 @@ Not run
 -------
 
 These were not run: the KLU solver, any ``.options`` other than the defaults, mismatch samples, other step limits or run lengths, the SKY130 kit, the benches on a CI machine, and an extracted divider or drivers, which do not exist yet. CPU time was not measured inside signoff's runs, because ngspice does not print it. The quadrature, tones and twotone benches do not exist yet, so the budget above is a projection from this bench and not a measurement of theirs.
+
+LO leakage bench
+================
+
+The LO leakage bench ``benches/sg13g2/lo_leak.sp`` drives ``tiaro_mixer_core`` from ideal four-phase LO sources with no rf tone. It reports the LO power that reaches the 50 ohm source, the DC offset that the LO leaves on each baseband pair and the power that drivers would spend on the LO inputs. The bench is listed in ``signoff/mixer_sg13g2.toml`` as ``lo_leak``.
+
+Testbench
+---------
+
+==============  ==============================================================================
+element         value
+==============  ==============================================================================
+lo_ip           pulse 0 V to vdd, 2440 MHz, 50 % duty, edges of three time steps (20.49 ps), no delay
+lo_qp           as lo_ip, delayed by a quarter period (90 degrees)
+lo_in           as lo_ip, delayed by half a period (180 degrees)
+lo_qn           as lo_ip, delayed by three quarters of a period (270 degrees)
+rf              50 ohm to ground (the source), no tone
+bb outputs      no load beyond the capacitors inside the core
+vss             ground
+==============  ==============================================================================
+
+The deck uses ``.options klu`` and one thread. The time step and the largest time step are both one sixtieth of the LO period (6.83 ps), and the edges are three steps long so that every corner of the pulses lies on the step grid. The run lasts 600 LO cycles (245.9 ns), about five baseband time constants, and the tstart of ``.tran`` keeps only the last 40 cycles (16.39 ns). Both counts are parameters (``cycles`` and ``window``), and the cycle count is to be settled by an accuracy-against-cost run. The window is linearized onto the step grid and written by ``wrdata`` to ``lo_leak.dat`` in the run folder: time, v(rf), the four baseband outputs, and the voltage and current of each LO source (2401 points). The deck also prints ``f_lo``, ``lo_high``, ``r_source``, ``lo_cycles`` and ``window_cycles``.
+
+Figures
+-------
+
+After every run signoff calls ``.venv/bin/python -m tiaro.measure lo_leak $SIGNOFF_DIR`` from the project's root. The reader takes the parameters from ``run.log`` and the waveforms from ``lo_leak.dat``, and prints these figures:
+
+==============  ====  ============================================================================
+figure          unit  definition
+==============  ====  ============================================================================
+lo_leak_dbm     dBm   power at f_lo delivered into the source resistor, abs(V1)^2 / (2 r_source)
+bb_offset_i_mv  mV    window mean of v(bb_ip) - v(bb_in), signed
+bb_offset_q_mv  mV    window mean of v(bb_qp) - v(bb_qn), signed
+lo_power_uw     uW    LO power drawn from the four sources as CMOS drivers would draw it, summed
+==============  ====  ============================================================================
+
+V1 is the complex amplitude of v(rf) at exactly f_lo, from a single-bin DFT over the whole window. The window must hold a whole number of LO cycles on a uniform grid, which makes the bin exact, and its last point is left out of this sum and of the means.
+
+An ideal voltage source into a capacitor delivers no mean power, because it takes the stored energy back on the falling edge, whereas a CMOS driver draws C V^2 f from its supply. The LO power of each source is therefore counted as ``lo_high`` times the time average of the current that the source pushes out while its pull-up conducts. Every segment of the grid is assigned by the sign of its voltage step: a rising segment to the pull-up, a falling one to the pull-down, and a flat one by its level above or below ``lo_high``/2. Current through the pull-down goes to ground and is not counted. This gives C V^2 f for a capacitor to ground, 2 C V^2 f for one between quadrature inputs and 4 C V^2 f for one between anti-phase inputs. The tests check all three with 1 pF at 1.2 V (3513.6 uW for the capacitor to ground), each to 1 %.
+
+The reader exits with code 2 and a one-line error for a missing, empty, garbled or truncated log or data file, a missing parameter, a grid that is not uniform, a window that is not whole LO cycles or does not end with the run, and NaN values.
+
+Sign-off
+--------
+
+signoff runs a bench only when a specification row uses it, and a goal on a figure of a bench that no row uses fails (``this run measured no figure``). The configuration therefore holds a stretch row ``lo_leak`` on ``lo_leak.lo_leak_dbm`` (at most -60 dBm), which runs the bench on the extracted core at tt, ss_hot and ff_cold and gates nothing. The goal ``spec.lo_leak`` at most -60 dBm reads that row's worst corner and is the gate. The bench needs no ``as_printed`` entry for its negative figure. With signoff 1.6c a scratch binding row at tt with a limit of at most -30 dBm passed -34.49 dBm without one.
+
+Results
+-------
+
+These runs were made on the layout of commit f0f01ab, before the core's layout was redrawn, on a virtual machine with 8 processors that report themselves as AMD EPYC.
+
+=========  ==========  ===========  ==============  ==============  ===========
+corner     netlist     lo_leak_dbm  bb_offset_i_mv  bb_offset_q_mv  lo_power_uw
+=========  ==========  ===========  ==============  ==============  ===========
+tt         schematic   -124.08      0.0000          0.0000          247.66
+tt         extracted   -34.489      -3.4718         -9.4750         815.90
+ss_hot     extracted   -35.217      -2.2695         -8.8368         651.19
+ff_cold    extracted   -33.832      -4.6377         -10.241         1003.6
+=========  ==========  ===========  ==============  ==============  ===========
+
+The extracted rows come from ``signoff run signoff/mixer_sg13g2.toml --only spec,goals -v -j 2`` (02:38 UTC), which took 167 s of wall time for the three corners, two at a time. The leak misses the goal by about 26 dB at every corner. On the schematic the leak is 90 dB lower, so it comes from the extracted layout. The schematic row was made by ``signoff sim signoff/mixer_sg13g2.toml lo_leak --corner tt --schematic`` in 14.9 s of wall time.
+
+A single run at tt, ``signoff sim signoff/mixer_sg13g2.toml lo_leak --corner tt`` (02:27 UTC), took 100.0 s of wall time and 99.7 s of user time. No other ngspice process was running when it started, and the one-minute load average was 1.53. It read the same lo_leak_dbm and LO power, and offsets within 0.04 % of those above. Magic's extraction named the pieces of the baseband nets differently in the two runs, which most likely accounts for the difference.
