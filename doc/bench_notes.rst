@@ -162,7 +162,7 @@ bb outputs      no load beyond the capacitors inside the core
 vss             ground
 ==============  ==============================================================================
 
-The deck uses ``.options klu`` and one thread. The time step and the largest time step are both one sixtieth of the LO period (6.83 ps), and the edges are three steps long so that every corner of the pulses lies on the step grid. The run lasts 600 LO cycles (245.9 ns), about five baseband time constants, and the tstart of ``.tran`` keeps only the last 40 cycles (16.39 ns). Both counts are parameters (``cycles`` and ``window``), and the cycle count is to be settled by an accuracy-against-cost run. The window is linearized onto the step grid and written by ``wrdata`` to ``lo_leak.dat`` in the run folder: time, v(rf), the four baseband outputs, and the voltage and current of each LO source (2401 points). The deck also prints ``f_lo``, ``lo_high``, ``r_source``, ``lo_cycles`` and ``window_cycles``.
+The deck uses ``.options klu`` and one thread. The time step and the largest time step are both one sixtieth of the LO period (6.83 ps), and the edges are three steps long so that every corner of the pulses lies on the step grid. The run lasts 300 LO cycles (122.95 ns), and the tstart of ``.tran`` keeps only the last 40 cycles (16.39 ns). Both counts are parameters (``cycles`` and ``window``). The cycle count was chosen by the accuracy-against-cost runs below. The window is linearized onto the step grid and written by ``wrdata`` to ``lo_leak.dat`` in the run folder: time, v(rf), the four baseband outputs, and the voltage and current of each LO source (2401 points). The deck also prints ``f_lo``, ``lo_high``, ``r_source``, ``lo_cycles`` and ``window_cycles``.
 
 Figures
 -------
@@ -189,20 +189,39 @@ Sign-off
 
 signoff runs a bench only when a specification row uses it, and a goal on a figure of a bench that no row uses fails (``this run measured no figure``). The configuration therefore holds a stretch row ``lo_leak`` on ``lo_leak.lo_leak_dbm`` (at most -60 dBm), which runs the bench on the extracted core at tt, ss_hot and ff_cold and gates nothing. The goal ``spec.lo_leak`` at most -60 dBm reads that row's worst corner and is the gate. The bench needs no ``as_printed`` entry for its negative figure. With signoff 1.6c a scratch binding row at tt with a limit of at most -30 dBm passed -34.49 dBm without one.
 
+Run length
+----------
+
+The baseband offsets settle with the baseband time constant, and the leak at rf carries the part of them that the switches mix back up, so the run must be long enough for both to settle. Runs of the bench at tt on the repaired core's extraction, made one at a time with ``tiaro.ngspice`` and the deck's cycle count changed, were compared with a run of 1500 cycles (AMD EPYC host, wall time of each run):
+
+======  ===========  ==============  ==============  ======
+cycles  lo_leak_dbm  bb_offset_i_mv  bb_offset_q_mv  time
+======  ===========  ==============  ==============  ======
+150     -92.938      0.09756         0.11182         21.8 s
+300     -93.481      0.10327         0.11173         46.7 s
+600     -93.599      0.10364         0.11167         93.9 s
+1500    -93.515      0.10363         0.11167         202.7 s
+======  ===========  ==============  ==============  ======
+
+At 300 cycles the leak is within 0.04 dB and the offsets within 0.4 % of the 1500-cycle run, at under a quarter of its cost. 150 cycles reads the leak 0.6 dB high and the I offset 6 % low.
+
 Results
 -------
 
-These runs were made on the layout of commit f0f01ab, before the core's layout was redrawn, on a virtual machine with 8 processors that report themselves as AMD EPYC.
+The extracted figures below are from ``signoff run signoff/mixer_sg13g2.toml -v`` on the repaired core (AMD EPYC host, 8 processors, 02:44 UTC), whose spec check took 51 s of wall time for the three corners run side by side, and 52 s for the whole run. The schematic row is from ``signoff sim signoff/mixer_sg13g2.toml lo_leak --corner tt --schematic`` at 600 cycles, and the first-layout rows from ``signoff run signoff/mixer_sg13g2.toml --only spec,goals -v -j 2`` at 600 cycles on the layout of commit f0f01ab. lo_power_uw is at each corner's own supply (1.08 V at ss_hot, 1.32 V at ff_cold).
 
-=========  ==========  ===========  ==============  ==============  ===========
-corner     netlist     lo_leak_dbm  bb_offset_i_mv  bb_offset_q_mv  lo_power_uw
-=========  ==========  ===========  ==============  ==============  ===========
-tt         schematic   -124.08      0.0000          0.0000          247.66
-tt         extracted   -34.489      -3.4718         -9.4750         815.90
-ss_hot     extracted   -35.217      -2.2695         -8.8368         651.19
-ff_cold    extracted   -33.832      -4.6377         -10.241         1003.6
-=========  ==========  ===========  ==============  ==============  ===========
+============  =========  ===========  ==============  ==============  ===========
+layout        corner     lo_leak_dbm  bb_offset_i_mv  bb_offset_q_mv  lo_power_uw
+============  =========  ===========  ==============  ==============  ===========
+schematic     tt         -124.08      0.0000          0.0000          247.66
+first         tt         -34.489      -3.4718         -9.4750         815.90
+first         ss_hot     -35.217      -2.2695         -8.8368         651.19
+first         ff_cold    -33.832      -4.6377         -10.241         1003.6
+repaired      tt         -93.481      0.10327         0.11173         364.03
+repaired      ss_hot     -97.070      0.11059         0.09512         284.91
+repaired      ff_cold    -89.262      0.08867         0.12311         457.53
+============  =========  ===========  ==============  ==============  ===========
 
-The extracted rows come from ``signoff run signoff/mixer_sg13g2.toml --only spec,goals -v -j 2`` (02:38 UTC), which took 167 s of wall time for the three corners, two at a time. The leak misses the goal by about 26 dB at every corner. On the schematic the leak is 90 dB lower, so it comes from the extracted layout. The schematic row was made by ``signoff sim signoff/mixer_sg13g2.toml lo_leak --corner tt --schematic`` in 14.9 s of wall time.
+The repaired core meets the -60 dBm goal with 29 dB to spare at its worst corner (ff_cold), against a 26 dB miss on the first layout. The schematic shows neither leak nor offset, so what remains comes from the extracted layout.
 
-A single run at tt, ``signoff sim signoff/mixer_sg13g2.toml lo_leak --corner tt`` (02:27 UTC), took 100.0 s of wall time and 99.7 s of user time. No other ngspice process was running when it started, and the one-minute load average was 1.53. It read the same lo_leak_dbm and LO power, and offsets within 0.04 % of those above. Magic's extraction named the pieces of the baseband nets differently in the two runs, which most likely accounts for the difference.
+At tt the schematic draws 247.7 uW of LO power, 0.7 % under the 249.5 uW that C V^2 f gives for the switch gates in ``designs/sg13g2.toml``, and the extracted core 116.4 uW more. The extraction's own accounting of the LO wiring (mixer core notes) is 142.7 uW. A run of the same bench at tt on the extracted netlist with its twelve transistors removed, so that the LO sources drive the wiring alone, drew 146.7 uW, 2.8 % above that accounting. The devices differ between the two netlists: Magic gives one transistor per finger with ``pre_layout=0``, while the schematic has one multi-finger device per switch with the models' default layout estimate (``pre_layout=1``). The schematic with ``pre_layout=0`` added to every switch drew 173.8 uW at 300 cycles. The device share of the extracted core's power was not separated further.

@@ -114,7 +114,7 @@ Third review
    * - R5
      - The first core ran its four LO lines side by side on Metal3 from the left edge along the switch row. Its extraction held about 11 fF between lo_ip and lo_in and between lo_qp and lo_qn (both anti-phase), 11 fF between lo_in and lo_qp and 12.9 fF from lo_qn to rf, so the LO wiring drew 0.60 mW at 1.2 V and 2440 MHz, more than twice the switch gates, and the lo_power row could not hold with any divider. The lone lo_qn coupling to rf leaked LO into the antenna.
      - high
-     - Fixed in the core. The LO pins sit at the left end of the switch row, the lines run below the row only, in the order lo_ip, lo_qp, lo_in, lo_qn with a vss shield beside each, and every gate drop crosses the whole LO band so that the four phases carry the same metal. rf and the baseband lines run above the row, away from the LO. The extracted wiring now draws 0.14 mW, and rf couples 0.12 fF to each phase. The sizing counts the extracted wiring per phase in place of its former allowance.
+     - Fixed in the core. The LO pins sit at the left end of the switch row, the lines run below the row only, in the order lo_ip, lo_qp, lo_in, lo_qn with a vss shield beside each, and every gate drop crosses the whole LO band so that the four phases carry the same metal. rf and the baseband lines run above the row, away from the LO. The extracted wiring now draws 0.14 mW, rf couples 0.12 fF to each phase, and the LO reaching the 50 ohm source fell from about -34 dBm to -89.3 dBm at the worst corner (bench notes, LO leakage bench). The sizing counts the extracted wiring per phase in place of its former allowance.
      - the per-pin table of ``python -m tiaro.parasitics`` on signoff's extraction (mixer core notes), ``designs/sg13g2_lo_wiring.toml`` regenerated and compared in ``.ci/run``, and the lo_leak goal of ``signoff/mixer_sg13g2.toml`` at the three corners
    * - R6
      - A short phase bench that takes the time constants from a DC step on rf moves all four outputs together, so the pair capacitors carry no current and the time constant reads more than ten times short. A 13.7 ps skew then reads about 0.3 deg instead of 3.7 deg, and a 10 % tolerance at one mismatch sample is below the reference bench's own step error.

@@ -105,7 +105,7 @@ Each equation is also held to a hand calculation in ``tests/test_equations.py``:
 First sizing
 ------------
 
-The targets are written in ``tiaro/size.py`` (``TARGETS``). The LO power row is 1 mW at 1.2 V. Of this, 10 % is kept as margin and 0.30 mW is allowed for the divider and its input stage, as the current-mode latch probes of the divider issue suggest. Each LO pin is allowed 10 fF of wiring, a goal for the repaired core. The switches, the drivers and the wiring may therefore draw 0.45 mW at tt.
+The targets are written in ``tiaro/size.py`` (``TARGETS``). The LO power row is 1 mW at 1.2 V. Of this, 10 % is kept as margin and 0.30 mW is allowed for the divider and its input stage, as the current-mode latch probes of the divider issue suggest. Each LO phase carries the power-equivalent wiring capacitance of the extracted core, 10.15 fF, which ``designs/sg13g2_lo_wiring.toml`` holds (see the LO wiring section of the mixer core notes). The switches, the drivers and the wiring may therefore draw 0.45 mW at tt.
 
 1. The rf-side and output-side switches have 6 and 4 fingers (a ratio of 1.5 against the least-resistance ratio of sqrt 2) at the minimum length. The finger width is the largest, in 0.05 um steps, for which the switch gates, the drivers and the wiring fit the 0.45 mW.
 2. The capacitor unit is the smallest, in 0.05 um steps, for which the suppression of a 44 MHz blocker against the 1 MHz tone is at least 21.5 dB (20 dB and 1.5 dB of margin for the model's long time constants) at all three corners, with the network matched at tt and then held. The corner reducer picks the worst corner. The in-band droop at 1 MHz must stay under 1 dB and the pin-referred gain above -3 dB.
@@ -131,4 +131,4 @@ ss_hot      251.5      23.24    71.4         25.65       5.22       -17.1
 ff_cold     136.7      19.02    43.4         21.53       5.48       -20.1
 ==========  =========  =======  ===========  ==========  =========  =======
 
-The predicted LO power at tt is 0.25 mW in the switch gates (17.8 fF per phase), 0.19 mW in the drivers (13.8 fF per phase), 0.14 mW in the wiring allowance and 0.30 mW of divider allowance, 0.88 mW in all. The power proof suggests that the drivers draw about 10 % more. The model's gain and S11 are those of ideal windows and an ideal network, and the tones bench will replace them. The optimiser will trade the switch width against the out-of-band IIP3 row, which the equations do not predict.
+The predicted LO power at tt is 0.25 mW in the switch gates (17.8 fF per phase), 0.19 mW in the drivers (13.8 fF per phase), 0.14 mW in the extracted wiring and 0.30 mW of divider allowance, 0.89 mW in all. The power proof suggests that the drivers draw about 10 % more. The model's gain and S11 are those of ideal windows and an ideal network, and the tones bench will replace them. The optimiser will trade the switch width against the out-of-band IIP3 row, which the equations do not predict.

@@ -89,3 +89,16 @@ def test_command_writes_summary(cases, tmp_path, capsys):
     assert parasitics.main([str(cases / "parasitics_good.spice"), "--summary", str(output)]) == 0
     assert "lo_wiring_mw = 0.07256" in capsys.readouterr().out
     assert "per_phase_ff = 5.162" in output.read_text()
+
+
+def test_simulated_drive_power_agrees_with_the_accounting(cases, tmp_path):
+    from tiaro import kits, measure, ngspice
+
+    kit = kits.load("sg13g2")
+    deck = (cases / "parasitics_drive.sp").read_text()
+    deck = deck.replace(".include parasitics_good.spice", f".include {cases / 'parasitics_good.spice'}")
+    job = ngspice.Job(kit, kit.corner("tt"), deck, tmp_path / "drive")
+    ngspice.run(job)
+    simulated = measure.lo_leak(job.folder).lo_power_uw
+    counted = parasitics.lo_wiring_power(parasitics.read(cases / "parasitics_good.spice"), 1.2, 2.44e9) * 1e6
+    assert simulated == pytest.approx(counted, rel=0.01)

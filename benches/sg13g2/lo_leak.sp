@@ -3,7 +3,7 @@ tiaro mixer core, LO leakage into the rf source and baseband offset with ideal f
 .param f_lo = 2440meg
 .param period = {1/f_lo}
 .param step = {period/60}
-.param cycles = 600
+.param cycles = 300
 .param window = 40
 * an edge of three steps keeps every pulse corner on the step grid
 .param edge = {3*step}

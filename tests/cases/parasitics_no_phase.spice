@@ -8,4 +8,9 @@ C4 lo_in__x vss 3fF
 C5 lo_qp vss 4e-15
 C9 rf__n2 vss 6f
 R0 lo_ip__a lo_ip__b 3.2
+R1 lo_ip lo_ip__a 4.1
+R2 lo_in lo_in__x 2.5
+R3 lo_qn lo_qn__t1 1.7
+R4 lo_qn__t1 lo_qn__t2 6.3
+R5 rf rf__n2 8.0
 .ends core

@@ -14,6 +14,7 @@ Both create a virtual environment in .venv from requirements.txt on first use.
 The sizing file and the data behind it are generated and committed. They are remade, in this order, with
 
     make characterise   # device data of both kits from ngspice, tiaro/kits/data/<kit>.toml
+    make wiring         # LO wiring per phase from signoff's last extraction, designs/sg13g2_lo_wiring.toml
     make sizing         # first sizing from the equations, designs/sg13g2.toml
     make proofs         # the equations against ngspice on unequal devices, decks in tests/cases/
 
@@ -23,7 +24,7 @@ Tiaro needs Python 3.11, ngspice 45, Magic, Netgen, KLayout and the PDKs under `
 
     signoff run signoff/mixer_sg13g2.toml
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds every row, cell and fault of the specification that is not met or not built yet. `.ci/run` runs the tests, builds the views, runs each configuration whole and prints the pending list.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds every row, cell and fault of the specification that is not met or not built yet. `.ci/run` runs the tests, builds the views, runs each configuration whole, checks that `designs/sg13g2_lo_wiring.toml` matches the extraction of that run, and prints the pending list.
 
 ## Layout of the repository
 
