@@ -20,7 +20,7 @@ vss             ground
 
 The run length is 100 LO cycles (40.98 ns). The time step and the largest time step are both one hundredth of the LO period (4.098 ps), which gives five points on each LO edge.
 
-The deck prints ``lo_cycles`` and ``sim_ns``, and ``rusage trantime`` adds ngspice's own line ``Transient analysis time = ...`` to the log. After every run signoff calls ``python3 -m tiaro.measure speed $SIGNOFF_DIR``, which reads ``run.log`` and prints ``tran_s`` (transient analysis seconds) and ``s_per_ns`` (``tran_s`` over ``sim_ns``). The reader refuses a missing, empty, unfinished or garbled log, and a figure that is absent, repeated, zero or negative.
+The deck prints ``lo_cycles`` and ``sim_ns``, and ``rusage trantime`` adds ngspice's own line ``Transient analysis time = ...`` to the log. After every run signoff calls ``.venv/bin/python -m tiaro.measure speed $SIGNOFF_DIR``, which reads ``run.log`` and prints ``tran_s`` (transient analysis seconds) and ``s_per_ns`` (``tran_s`` over ``sim_ns``). The reader refuses a missing, empty, unfinished or garbled log, and a figure that is absent, repeated, zero or negative.
 
 Timing figure
 -------------
