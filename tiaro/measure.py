@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tiaro import ngspice
+
 LOG_NAME = "run.log"
 LEAK_DATA_NAME = "lo_leak.dat"
 LO_PHASES = ("lo_ip", "lo_qp", "lo_in", "lo_qn")
@@ -14,7 +16,6 @@ LEAK_COLUMNS = ("time", "v(rf)", "v(bb_ip)", "v(bb_in)", "v(bb_qp)", "v(bb_qn)",
                 *(f"v({phase})" for phase in LO_PHASES), *(f"i(v{phase})" for phase in LO_PHASES))
 
 _FIGURE = re.compile(r"^\s*([A-Za-z][\w .]*?)\s*=\s*(\S+)\s*$")
-_FINISHED = re.compile(r"^(Note: Simulation executed from \.control section|ngspice-\S+ done)")
 
 
 class LogError(ValueError):
@@ -46,7 +47,7 @@ def read_log(path: str | Path) -> str:
         raise LogError(f"{path}: not a text log") from None
     if not text.strip():
         raise LogError(f"{path}: empty log")
-    if not any(_FINISHED.match(line) for line in text.splitlines()):
+    if not ngspice.finished(text):
         raise LogError(f"{path}: log ends before ngspice finished")
     return text
 

@@ -17,6 +17,11 @@ _ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too
 _FINISHED = re.compile(r"^(Note: Simulation executed from \.control section|ngspice-\S+ done)", re.M)
 
 
+def finished(log: str) -> bool:
+    """Whether a batch log reached ngspice's own end of run."""
+    return _FINISHED.search(log) is not None
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -66,7 +71,7 @@ def run(job: Job, timeout: float = 900) -> str:
         raise SimulationError(f"{folder}: ngspice reported '{line}'")
     if completed.returncode != 0:
         raise SimulationError(f"{folder}: ngspice exited with {completed.returncode}")
-    if not _FINISHED.search(log):
+    if not finished(log):
         raise SimulationError(f"{folder}: log ends before ngspice finished")
     return log
 
