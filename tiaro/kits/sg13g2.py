@@ -4,6 +4,7 @@ from tiaro.kits.kit import Corner, Kit, pdk
 
 # gds layer, datatype
 LAYERS = {
+    "nwell": (31, 0),
     "activ": (1, 0),
     "gatpoly": (5, 0),
     "cont": (6, 0),

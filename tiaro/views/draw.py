@@ -1,3 +1,5 @@
+import math
+from collections.abc import Collection
 from dataclasses import dataclass
 
 import klayout.db as kdb
@@ -42,6 +44,12 @@ class Canvas:
         self.cell.shapes(pin_layer).insert(shape)
         self.cell.shapes(pin_layer).insert(kdb.Text(net, kdb.Trans(shape.center().x, shape.center().y)))
         self.pins.append((net, layer, shape))
+
+    def paste(self, other: "Canvas", trans: kdb.Trans):
+        """Every shape of another canvas, moved by trans; its pins are not carried over."""
+        for index in other.layout.layer_indexes():
+            target = self.layout.layer(other.layout.get_info(index))
+            self.cell.shapes(target).insert(other.cell.shapes(index), trans)
 
     def region(self, layer: str) -> kdb.Region:
         return kdb.Region(self.cell.begin_shapes_rec(self.index(layer)))
@@ -122,18 +130,47 @@ class Transistor:
     gate_strap: kdb.Box
     gate_via: kdb.Box
 
+    def transformed(self, trans: kdb.Trans) -> "Transistor":
+        ends = sorted(trans.trans(kdb.Point(0, y)).y for y in (self.stripe_bottom, self.stripe_top))
+        return Transistor(self.active.transformed(trans),
+                          [trans.trans(kdb.Point(x, 0)).x for x in self.source_columns],
+                          [trans.trans(kdb.Point(x, 0)).x for x in self.drain_columns],
+                          ends[1], ends[0], self.gate_strap.transformed(trans), self.gate_via.transformed(trans))
+
+
+def finger_width(device: Device) -> int:
+    """A finger's drawn width in nm, on the 5 nm grid."""
+    return round(device.finger_width * 1000 / 5) * 5
+
+
+def stripe_half(kit) -> int:
+    """Half the width of a source or drain stripe in Metal1."""
+    return (kit.rule("V1_a") + 2 * kit.rule("V1_c")) // 2
+
 
 def transistor(canvas: Canvas, device: Device, x0: int, y0: int, gate_reach: int = 1000,
-               gate_below: bool = False) -> Transistor:
-    """An NMOS with its fingers along y, sources at both ends, gates joined below the active.
+               gate_below: bool = False, gate_column: int | None = None, vias: Collection[int] | None = None,
+               mirror: bool = False) -> Transistor:
+    """A MOSFET with its fingers along y, sources and drains alternating from the left, gates joined below
+    the active; a PMOS gets its NWell and pSD.
 
-    The gate via sits gate_reach left of the active, or with gate_below under the middle of the strap.
+    The gate via sits gate_reach left of the active; with gate_below under the middle of the strap, with
+    gate_column under that source or drain column. vias names the columns that get Via1 (default all).
+    mirror puts the gates above the active, which still spans y0 upward.
     """
-    if device.fingers % 2:
-        raise ValueError(f"{device.name}: an even finger count keeps the source at both ends")
-    rule = canvas.kit.rule
+    kit = canvas.kit
+    if mirror:
+        scratch = Canvas(kit, device.name)
+        drawn = transistor(scratch, device, x0, y0, gate_reach, gate_below, gate_column, vias)
+        flip = kdb.Trans(kdb.Trans.M0, kdb.Vector(0, 2 * y0 + drawn.active.height()))
+        canvas.paste(scratch, flip)
+        return drawn.transformed(flip)
+    if device.model not in (kit.nmos, kit.pmos):
+        raise ValueError(f"{device.name}: model {device.model} is neither {kit.nmos} nor {kit.pmos}")
+    rule = kit.rule
+    grid = 5
     length = round(device.l * 1000)
-    width = round(device.finger_width * 1000)
+    width = finger_width(device)
     if length < rule("Gat_a") or width < rule("Act_a"):
         raise ValueError(f"{device.name}: below the kit's minimum size")
     contact, contact_space = rule("Cnt_a"), rule("Cnt_b")
@@ -143,13 +180,21 @@ def transistor(canvas: Canvas, device: Device, x0: int, y0: int, gate_reach: int
     fingers = device.fingers
     active_width = 2 * end + fingers * length + (fingers - 1) * middle
     active = canvas.box("activ", x0, y0, x0 + active_width, y0 + width)
+    if device.model == kit.pmos:
+        implant = max(rule("pSD_c"), rule("pSD_i"))
+        canvas.box("psd", active.left - implant, active.bottom - implant, active.right + implant,
+                   active.top + implant)
+        well = rule("NW_c")
+        canvas.box("nwell", active.left - well, active.bottom - well, active.right + well, active.top + well)
 
     gates = [x0 + end + index * pitch for index in range(fingers)]
     columns = [x0 + rule("Cnt_c") + contact // 2]
     columns += [gate + length + middle // 2 for gate in gates[:-1]]
     columns += [x0 + active_width - rule("Cnt_c") - contact // 2]
+    if gate_column is not None and not 0 <= gate_column < len(columns):
+        raise ValueError(f"{device.name}: no column {gate_column} for the gate via")
 
-    # source and drain stripes
+    # source and drain stripes, lengthened away from the gate strap where Metal1's minimum area needs it
     rows = (width - 2 * rule("Cnt_c") + contact_space) // (contact + contact_space)
     if rows < 1:
         raise ValueError(f"{device.name}: finger too narrow for a contact")
@@ -158,39 +203,78 @@ def transistor(canvas: Canvas, device: Device, x0: int, y0: int, gate_reach: int
     contact_bottom -= contact_bottom % 5
     stripe_bottom = contact_bottom - rule("M1_c1")
     stripe_top = contact_bottom + span + rule("M1_c1")
-    stripe_half = (rule("V1_a") + 2 * rule("V1_c")) // 2
+    half = stripe_half(kit)
+    shortest = math.ceil(round(kit.rules["M1_d"] * 1e6) / (2 * half) / grid) * grid
+    stripe_top = max(stripe_top, stripe_bottom + shortest)
     via_half = (rule("V1_a") + 2 * rule("Mn_c")) // 2
-    for column in columns:
+    for index, column in enumerate(columns):
         for row in range(rows):
             bottom = contact_bottom + row * (contact + contact_space)
             canvas.box("cont", column - contact // 2, bottom, column + contact // 2, bottom + contact)
-        canvas.box("metal1", column - stripe_half, stripe_bottom, column + stripe_half, stripe_top)
-        canvas.cuts("via1", column - via_half, stripe_bottom + rule("V1_c1"), column + via_half,
-                    stripe_top - rule("V1_c1"))
+        canvas.box("metal1", column - half, stripe_bottom, column + half, stripe_top)
+        if vias is None or index in vias:
+            canvas.cuts("via1", column - via_half, stripe_bottom + rule("V1_c1"), column + via_half,
+                        stripe_top - rule("V1_c1"))
 
-    # gates, joined by a poly bar below the active
+    # gates, joined by a poly bar below the active, widened under a single finger to take a contact
     gap = max(rule("Gat_c"), rule("Cnt_e") - rule("Cnt_d"))
     bar_top = y0 - gap
     bar_bottom = bar_top - contact - 2 * rule("Cnt_d")
+    bar_left, bar_right = gates[0], gates[-1] + length
+    landing = contact + 2 * rule("Cnt_d")
+    if bar_right - bar_left < landing:
+        centre = (bar_left + bar_right) // 2
+        bar_left = centre - landing // 2
+        bar_left -= bar_left % grid
+        bar_right = bar_left + landing
     for gate in gates:
         canvas.box("gatpoly", gate, bar_bottom, gate + length, y0 + width + rule("Gat_c"))
-    canvas.box("gatpoly", gates[0], bar_bottom, gates[-1] + length, bar_top)
-    contacts = canvas.cuts("cont", gates[0], bar_bottom, gates[-1] + length, bar_top, inset=rule("Cnt_d"))
+    canvas.box("gatpoly", bar_left, bar_bottom, bar_right, bar_top)
+    contacts = canvas.cuts("cont", bar_left, bar_bottom, bar_right, bar_top, inset=rule("Cnt_d"))
     if contacts < 1:
         raise ValueError(f"{device.name}: no room for a gate contact")
-    strap = canvas.box("metal1", x0 - gate_reach, bar_bottom + rule("Cnt_d") - rule("M1_c1"),
-                       gates[-1] + length, bar_top - rule("Cnt_d") + rule("M1_c1"))
     pad = rule("V1_a") + 2 * rule("V1_c1")
+    strap_bottom = bar_bottom + rule("Cnt_d") - rule("M1_c1")
+    strap_top = bar_top - rule("Cnt_d") + rule("M1_c1")
+    if gate_column is None:
+        strap = canvas.box("metal1", min(x0 - gate_reach, bar_left), strap_bottom, max(gates[-1] + length, bar_right),
+                           strap_top)
+    else:
+        pad_left = columns[gate_column] - pad // 2
+        strap = canvas.box("metal1", min(bar_left, pad_left), strap_bottom, max(bar_right, pad_left + pad), strap_top)
     if gate_below:
         centre = (gates[0] + gates[-1] + length) // 2 - pad // 2
         centre -= centre % 5
         gate_via = canvas.box("metal1", centre, strap.bottom - pad, centre + pad, strap.bottom)
+    elif gate_column is not None:
+        gate_via = canvas.box("metal1", pad_left, strap.bottom - pad, pad_left + pad, strap.bottom)
     else:
         middle_y = strap.center().y
         gate_via = canvas.box("metal1", x0 - gate_reach, middle_y - pad // 2, x0 - gate_reach + pad,
                               middle_y + pad // 2)
     canvas.cuts("via1", gate_via.left, gate_via.bottom, gate_via.right, gate_via.top, inset=rule("V1_c1"))
     return Transistor(active, columns[0::2], columns[1::2], stripe_top, stripe_bottom, strap, gate_via)
+
+
+def substrate_tie(canvas: Canvas, box: kdb.Box):
+    """A p+ substrate tie under Metal1, contacted along its length."""
+    rule = canvas.kit.rule
+    implant = rule("pSD_c1")
+    canvas.box("psd", box.left - implant, box.bottom - implant, box.right + implant, box.top + implant)
+    _tie(canvas, box)
+
+
+def well_tie(canvas: Canvas, box: kdb.Box):
+    """An n+ NWell tie under Metal1 in its own NWell, contacted along its length."""
+    well = canvas.kit.rule("NW_e")
+    canvas.box("nwell", box.left - well, box.bottom - well, box.right + well, box.top + well)
+    _tie(canvas, box)
+
+
+def _tie(canvas: Canvas, box: kdb.Box):
+    for layer in ("activ", "metal1"):
+        canvas.box(layer, box.left, box.bottom, box.right, box.top)
+    canvas.cuts("cont", box.left, box.bottom, box.right, box.top, inset=canvas.kit.rule("Cnt_c"))
 
 
 def substrate_ring(canvas: Canvas, inner: kdb.Box, width: int = 600) -> kdb.Box:

@@ -79,6 +79,8 @@ def draw(kit, block: Block) -> Canvas:
     transistors, cursor = {}, 0
     for name in ROW:
         device = block.device(name)
+        if device.fingers % 2:
+            raise ValueError(f"{device.name}: an even finger count keeps the source at both ends")
         transistors[name] = transistor(canvas, device, cursor, 0, 0, gate_below=True)
         cursor = transistors[name].active.right + DEVICE_GAP
     geometry = kdb.Region()
