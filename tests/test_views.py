@@ -5,7 +5,10 @@ import pytest
 
 from tiaro import build, kits, sizing
 from tiaro.__main__ import main
+from tiaro.circuit import Block, Device
+from tiaro.lo import DRIVER_PORTS, drivers
 from tiaro.mixer import CORE_PORTS, switch_core
+from tiaro.views import cell_layout
 
 
 def parse_subcircuit(text: str):
@@ -132,3 +135,203 @@ def test_command_line_refuses_nokit(cases, tmp_path, capsys):
     assert main(["build", str(cases / "sizing_nokit.toml"), str(tmp_path / "out")]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+# LO drivers and the cell layout
+
+@pytest.fixture(scope="module")
+def kit():
+    return kits.load("sg13g2")
+
+
+@pytest.fixture(scope="module")
+def driver_views(root, kit, tmp_path_factory):
+    output = tmp_path_factory.mktemp("drivers") / "out"
+    build.build(root / "designs/sg13g2.toml", output)
+    design = sizing.load(root / "designs/sg13g2.toml")
+    return output, drivers(kit, design.drivers)
+
+
+def read_cell(path, name):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout, layout.cell(name)
+
+
+def layer_region(layout, cell, kit, name):
+    return kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.layers[name])))
+
+
+def connected_nets(layout, cell, kit) -> int:
+    """Pieces that diffusion, poly, contacts, Metal1 to Metal3 and their vias join into."""
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(name):
+        return extractor.make_polygon_layer(layout.layer(*kit.layers[name]), name)
+
+    poly = layer("gatpoly")
+    diffusion = layer("activ") - poly
+    extractor.register(diffusion, "diffusion")
+    stack = [layer(name) for name in ("cont", "metal1", "via1", "metal2", "via2", "metal3")]
+    for item in [diffusion, poly] + stack:
+        extractor.connect(item)
+    extractor.connect(diffusion, stack[0])
+    extractor.connect(poly, stack[0])
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(lower, upper)
+    extractor.extract_netlist()
+    return len(list(extractor.netlist().circuit_by_name(cell.name).each_net()))
+
+
+def pin_boxes(layout, cell, kit) -> dict[str, kdb.Box]:
+    """Each pin label with the pin shape under it."""
+    found = {}
+    for name in kit.metals:
+        shapes = list(cell.shapes(layout.layer(kit.layers[name][0], kit.pin_datatype)).each())
+        boxes = [shape.box for shape in shapes if shape.is_box()]
+        for label in (shape.text for shape in shapes if shape.is_text()):
+            found[label.string] = next(box for box in boxes if box.contains(kdb.Point(label.x, label.y)))
+    return found
+
+
+def test_drivers_netlist_per_stage(driver_views, kit, root):
+    output, block = driver_views
+    design = sizing.load(root / "designs/sg13g2.toml").drivers
+    name, ports, devices = parse_subcircuit((output / f"{block.name}.spice").read_text())
+    assert name == "tiaro_lo_drivers"
+    assert ports == block.ports == DRIVER_PORTS
+    assert len(devices) == 4 * 2 * len(design.nmos_um) == 16
+    for phase in ("ip", "in", "qp", "qn"):
+        node = f"d_{phase}"
+        for stage in (1, 2):
+            output_net = f"lo_{phase}" if stage == 2 else f"{phase}{stage}"
+            for kind, model, rail, widths, fingers in (
+                ("n", kit.nmos, "vss", design.nmos_um, design.nmos_fingers),
+                ("p", kit.pmos, "vdd", design.pmos_um, design.pmos_fingers),
+            ):
+                nets, found_model, sizes = devices[f"{kind}_{phase}{stage}"]
+                assert nets == [output_net, node, rail, rail]
+                assert found_model == model
+                assert micro(sizes["w"]) == pytest.approx(widths[stage - 1], rel=1e-4)
+                assert micro(sizes["l"]) == pytest.approx(design.length_um, rel=1e-4)
+                assert int(sizes["ng"]) == fingers[stage - 1]
+            node = output_net
+
+
+def test_odd_chain_takes_the_opposite_phase(kit, root):
+    design = sizing.load(root / "designs/sg13g2.toml").drivers
+    three = sizing.DriverSizing(0.13, (0.5, 1.0, 2.0), (1.0, 2.0, 4.0), (1, 1, 2), (1, 2, 4))
+    block = drivers(kit, three)
+    assert block.device("n_ip1").nets["g"] == "d_in"
+    assert block.device("n_ip3").nets["d"] == "lo_ip"
+    assert drivers(kit, design).device("n_ip1").nets["g"] == "d_ip"
+
+
+def test_driver_pins_cover_every_port_at_the_edge(driver_views, kit):
+    output, block = driver_views
+    layout, cell = read_cell(output / f"{block.name}.gds", block.name)
+    boundary = layer_region(layout, cell, kit, "boundary").bbox()
+    pins = pin_boxes(layout, cell, kit)
+    assert set(pins) == set(block.ports)
+    for port, box in pins.items():
+        assert boundary.contains(box.p1) and boundary.contains(box.p2)
+        if port in ("vdd", "vss"):
+            assert (box.left, box.right) == (boundary.left, boundary.right)
+        elif port.startswith("d_"):
+            assert box.left == boundary.left
+        else:
+            assert box.right == boundary.right
+    text = (output / f"{block.name}.lef").read_text()
+    assert re.findall(r"^  PIN (\S+)", text, re.M) == block.ports
+
+
+def test_driver_cell_has_its_boundary_and_every_finger(driver_views, kit):
+    output, block = driver_views
+    layout, cell = read_cell(output / f"{block.name}.gds", block.name)
+    boundary = layer_region(layout, cell, kit, "boundary")
+    assert boundary.count() == 1
+    assert boundary.bbox() == cell.bbox()
+    channels = (layer_region(layout, cell, kit, "gatpoly") & layer_region(layout, cell, kit, "activ")).merged()
+    assert channels.count() == sum(device.fingers for device in block.devices)
+    for name in ("metal4", "metal5", "topmetal1"):
+        assert layer_region(layout, cell, kit, name).is_empty()
+    assert connected_nets(layout, cell, kit) == len(block.nets())
+
+
+def test_pmos_with_odd_fingers_draws_in_its_well(kit):
+    block = Block("odd", ["a", "y", "vdd", "vss"], [
+        Device("n1", kit.nmos, 1.5, 0.13, 3, {"d": "y", "g": "a", "s": "vss", "b": "vss"}),
+        Device("p1", kit.pmos, 3.0, 0.13, 3, {"d": "y", "g": "a", "s": "vdd", "b": "vdd"}),
+    ])
+    canvas = cell_layout.draw(kit, block)
+    gates = canvas.region("gatpoly") & canvas.region("activ")
+    assert gates.merged().count() == 6
+    nwell, implant = canvas.region("nwell").merged(), canvas.region("psd").merged()
+    assert (gates & nwell).merged().count() == 3
+    assert ((gates & nwell) - implant).is_empty()
+    assert (gates - nwell).merged().count() == 3
+    assert ((gates - nwell) & implant).is_empty()
+    assert {net for net, _, _ in canvas.pins} == set(block.ports)
+
+
+def test_many_nets_with_joins_and_tied_gates_draw(kit):
+    devices = []
+    for index in range(20):
+        shared, own = f"s{index % 8}", f"x{index}"
+        gate = own if index % 7 == 0 else f"x{(index * 3 + 1) % 20}"
+        devices.append(Device(f"n{index}", kit.nmos, 0.6 * (1 + index % 3), 0.13, 1 + index % 3,
+                              {"d": own, "g": "vdd" if index == 5 else gate, "s": shared if index % 2 else "vss",
+                               "b": "vss"}))
+        devices.append(Device(f"p{index}", kit.pmos, 1.2 * (1 + index % 2), 0.13, 1 + index % 4,
+                              {"d": own, "g": gate, "s": "vdd" if index % 3 else shared, "b": "vdd"}))
+    block = Block("many", ["x0", "x19", "s3", "vdd", "vss"], devices)
+    assert len(block.nets()) >= 30
+    canvas = cell_layout.draw(kit, block)
+    gates = (canvas.region("gatpoly") & canvas.region("activ")).merged()
+    assert gates.count() == sum(device.fingers for device in devices)
+    assert {net for net, _, _ in canvas.pins} == set(block.ports)
+    assert canvas.region("metal4").is_empty()
+    assert connected_nets(canvas.layout, canvas.cell, kit) == len(block.nets())
+
+
+def test_crossed_drains_get_a_jog(kit):
+    # the upper b drain stands over the lower a drain and then the other way round, so no order of
+    # tracks serves both
+    block = Block("crossed", ["a", "b", "c", "e", "vdd", "vss"], [
+        Device("n1", kit.nmos, 0.5, 0.13, 1, {"d": "a", "g": "c", "s": "vss", "b": "vss"}),
+        Device("p1", kit.pmos, 1.0, 0.13, 1, {"d": "b", "g": "c", "s": "vdd", "b": "vdd"}),
+        Device("n2", kit.nmos, 0.5, 0.13, 1, {"d": "b", "g": "e", "s": "vss", "b": "vss"}),
+        Device("p2", kit.pmos, 1.0, 0.13, 1, {"d": "a", "g": "e", "s": "vdd", "b": "vdd"}),
+    ])
+    canvas = cell_layout.draw(kit, block)
+    assert canvas.region("metal3").merged().count() == 5
+    assert connected_nets(canvas.layout, canvas.cell, kit) == len(block.nets())
+
+
+def test_cell_refuses_an_unknown_model(kit):
+    block = Block("bad", ["a", "vss"], [
+        Device("n1", "sg13_hv_nmos", 1.0, 0.45, 1, {"d": "a", "g": "a", "s": "vss", "b": "vss"}),
+    ])
+    with pytest.raises(ValueError, match="n1 is a sg13_hv_nmos; a cell draws only sg13_lv_nmos and sg13_lv_pmos"):
+        cell_layout.draw(kit, block)
+    capacitor = Block("cap", ["a", "vss"], [Device("c1", kit.capacitor, 5.0, 5.0, 1, {"plus": "a", "minus": "vss"})])
+    with pytest.raises(ValueError, match="a cell draws only"):
+        cell_layout.draw(kit, capacitor)
+
+
+def test_cell_refuses_a_missing_net(kit):
+    with pytest.raises(ValueError, match="neither a MOSFET's nor a capacitor's"):
+        Device("n1", kit.nmos, 1.0, 0.13, 1, {"d": "a", "g": "a", "s": "vss"})
+    block = Block("bad", ["a", "vss"], [
+        Device("n1", kit.nmos, 1.0, 0.13, 1, {"d": "a", "g": "a", "s": "vss", "b": ""}),
+    ])
+    with pytest.raises(ValueError, match="n1 has no net on b"):
+        cell_layout.draw(kit, block)
+
+
+def test_cell_refuses_a_port_on_no_device(kit):
+    block = Block("bad", ["a", "z", "vss"], [
+        Device("n1", kit.nmos, 1.0, 0.13, 1, {"d": "a", "g": "a", "s": "vss", "b": "vss"}),
+    ])
+    with pytest.raises(ValueError, match=r"ports \['z'\] are on no device"):
+        cell_layout.draw(kit, block)

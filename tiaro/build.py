@@ -1,14 +1,23 @@
 import shutil
 import tempfile
+from functools import partial
 from pathlib import Path
 
-from tiaro import kits, sizing
+from tiaro import kits, lo, sizing
 from tiaro.mixer import switch_core
-from tiaro.views import lef, mixer_layout, spice
+from tiaro.views import cell_layout, lef, mixer_layout, spice
+
+# the drivers' inputs face the divider on the left, their outputs the mixer core on the right
+DRIVER_SIDES = {port: "left" if port.startswith("d_") else "right"
+                for port in lo.DRIVER_PORTS if port.startswith(("d_", "lo_"))}
 
 
 def blocks(kit, design):
-    return [switch_core(kit, design.mixer)]
+    """Each block with the function that draws it."""
+    found = [(switch_core(kit, design.mixer), mixer_layout.draw)]
+    if design.drivers is not None:
+        found.append((lo.drivers(kit, design.drivers), partial(cell_layout.draw, sides=DRIVER_SIDES)))
+    return found
 
 
 def build(design_path: str | Path, output: str | Path, kit_name: str | None = None) -> list[Path]:
@@ -22,8 +31,8 @@ def build(design_path: str | Path, output: str | Path, kit_name: str | None = No
     output.parent.mkdir(parents=True, exist_ok=True)
     staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=output.parent))
     try:
-        for block in blocks(kit, design):
-            canvas = mixer_layout.draw(kit, block)
+        for block, layout in blocks(kit, design):
+            canvas = layout(kit, block)
             (staging / f"{block.name}.spice").write_text(spice.netlist(block, kit, source))
             canvas.layout.write(str(staging / f"{block.name}.gds"))
             (staging / f"{block.name}.lef").write_text(lef.abstract(canvas, block.ports, source))

@@ -1,0 +1,60 @@
+LO drivers and the cell layout
+==============================
+
+The LO drivers ``tiaro_lo_drivers`` buffer the four divider outputs onto the mixer core's LO inputs. They are built from the ``[drivers]`` table of ``designs/sg13g2.toml`` by ``tiaro.lo.drivers`` and drawn by the generic cell layout ``tiaro/views/cell_layout.py``. The LEF is committed in ``lef/sg13g2/`` and the cell is signed off with the core in ``signoff/mixer_sg13g2.toml``.
+
+Ports
+-----
+
+=======================  =========  ================================================
+port                     direction  function
+=======================  =========  ================================================
+d_ip d_in d_qp d_qn      in         divider outputs, one per LO phase, left edge
+lo_ip lo_in lo_qp lo_qn  out        LO phases to the mixer core, right edge
+vdd                      supply     upper rail, NWell tie and PMOS sources
+vss                      supply     lower rail, substrate tie and NMOS sources
+=======================  =========  ================================================
+
+Each phase has its own chain of inverters, stage k with ``nmos_um[k]`` over ``nmos_fingers[k]`` fingers and ``pmos_um[k]`` over ``pmos_fingers[k]``. The devices are ``n_<phase><stage>`` and ``p_<phase><stage>``, and the net between stages k and k+1 is ``<phase><k>``. With an even number of stages ``lo_ip`` follows ``d_ip``; with an odd number the chain of ``lo_ip`` takes ``d_in``, so that each output stays in phase with the input of its name.
+
+Layout
+------
+
+The generator draws any Block of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` devices. NMOS devices stand in one row on the vss rail with their gates above the active, PMOS devices in one row under the vdd rail with their gates below, in a shared NWell with pSD over the whole row. The rails are Metal1, 0.6 um wide, over a p+ substrate tie and an n+ NWell tie that run the width of the cell. Devices follow the Block's order from left to right; an NMOS listed next to a PMOS starts at the same x, so that an inverter listed as its two devices stands in one column.
+
+Sources and drains on a row's own rail are strapped to it in Metal1. Every other source, drain and gate drops on Metal2, 0.2 um wide, to a Metal3 track of its net in the channel between the rows. A gate via sits under a column of the gate's own net (a diode joins there), else under a column on the rail, else left of the device, which then stands 0.375 um further from its neighbour. Tracks are packed into rows by the left-edge rule, one net per track, at the minimum pitch of 0.41 um, or 0.5 um where a PMOS drop stands over an NMOS drop of the net in the next row down. Where drops order two nets both ways, one of them gets a track for each row's drops, joined by a Metal2 jog at a free x; a rail's net needed in the channel, such as a gate tied to vdd, rises to its rail on Metal2 at a free x. Metal4 and above stay empty for the MIM capacitors that will lie over the cells.
+
+Signal ports end in a Metal3 pin on the left or right edge, the side given by the caller or else the nearer one; the rails are Metal1 pins over the full width. The prBoundary is the extent of the drawing.
+
+The drivers' inputs face the divider on the left and their outputs the mixer core on the right. The chains stand side by side, ip, in, qp, qn, so every input track crosses the chains to its left and every output track those to its right.
+
+As drawn from the present sizing the cell is 12.65 um by 7.70 um (97.4 um2), and Magic's extraction gives 29.0 fF of wiring capacitance in all. The load that the wiring adds per net, to the supplies plus to other signals:
+
+========  ========  ==========
+net       supplies  signals
+========  ========  ==========
+d_ip      0.56 fF   1.05 fF
+d_in      0.55 fF   1.79 fF
+d_qp      0.55 fF   3.43 fF
+d_qn      0.47 fF   5.42 fF
+lo_ip     0.89 fF   6.01 fF
+lo_in     1.06 fF   3.12 fF
+lo_qp     0.92 fF   3.17 fF
+lo_qn     0.89 fF   1.85 fF
+========  ========  ==========
+
+The phases are not loaded alike: the chain on the left carries the longest output track and the one on the right the longest input track. Whether the skew this gives matters for the phase error row is for the quadrature bench to show.
+
+The PMOS of the second stage has 3.67 um over three fingers, which is 1.2233 um a finger; the layout draws fingers on the 5 nm grid, 1.225 um, so the drawn device is 3.675 um wide.
+
+Using the generator
+-------------------
+
+A Block for ``cell_layout.draw`` must hold MOSFETs of the two models only, no instances or capacitors, with every NMOS bulk on one net and every PMOS bulk on another; those nets become the rails. Every port must be on some device. The caller sets the drawing through the Block:
+
+- the order of the devices, left to right, with each NMOS listed next to the PMOS that should stand over it;
+- the order of the source and drain: fingers alternate source, drain from the left, so an odd count has its source at the left end and its drain at the right;
+- the net names, where a gate on its own drain net is drawn as a diode and any net shared by devices gets one track;
+- the sides of the signal pins, ``sides={"port": "left"}`` or ``"right"``.
+
+Nets that join devices far apart in this order, or that cross many others, make long tracks and more rows. Listing the devices so that each net's drops stand close together keeps the channel low and the tracks short.
