@@ -8,7 +8,7 @@ from pathlib import Path
 
 from tiaro import corners, devices, equations, kits
 from tiaro.corners import Limit, Result
-from tiaro.sizing import MixerSizing
+from tiaro.sizing import DividerSizing, MixerSizing
 
 ROOT = Path(__file__).resolve().parents[1]
 WANTED_HZ = 1e6
@@ -60,6 +60,17 @@ TARGETS = {
 }
 
 
+# current-mode latch pair, its clock pairs driven through coupling capacitors and biased by a
+# diode replica; chosen by the divider study (python -m tiaro.studies.divider)
+DIVIDERS = {
+    "sg13g2": DividerSizing(length_um=0.13, clock_um=4.0, clock_fingers=4, data_um=3.0, data_fingers=3,
+                            hold_um=1.5, hold_fingers=2, load_um=1.0, load_length_um=0.13,
+                            restore_nmos_um=0.4, restore_pmos_um=1.2, keeper_nmos_um=0.15, keeper_pmos_um=0.3,
+                            reference_um=0.6, reference_length_um=2.0, diode_um=2.0, diode_fingers=2,
+                            bias_resistor_um=0.15, bias_resistor_length_um=0.3, coupling_side_um=8.16),
+}
+
+
 def lo_wiring(kit_name: str, folder: Path = ROOT / "designs") -> float:
     """Power-equivalent LO wiring per phase, in F, from the core's extraction summary."""
     path = folder / f"{kit_name}_lo_wiring.toml"
@@ -89,6 +100,7 @@ class Design:
     driver: equations.Driver
     network: equations.LSection
     predicted: dict[str, float]
+    divider: DividerSizing | None = None
 
 
 def _mixer(targets: Targets, length: float, finger: float, side: float) -> MixerSizing:
@@ -206,7 +218,13 @@ def size(kit_name: str, folder: Path = ROOT / "designs") -> Design:
         "lo_power_mw": power["total"] * 1e3,
         "capacitor_area_um2": unit * unit * (4 * mixer.shunt_units + 2 * mixer.pair_units),
     }
-    return Design(kit_name, mixer, driver, network, predicted)
+    return Design(kit_name, mixer, driver, network, predicted, DIVIDERS.get(kit_name))
+
+
+def _table(name: str, values) -> list[str]:
+    if values is None:
+        return []
+    return [f"[{name}]", *(f"{item.name} = {getattr(values, item.name):g}" for item in dataclasses.fields(values)), ""]
 
 
 def render(design: Design) -> str:
@@ -236,6 +254,7 @@ def render(design: Design) -> str:
         f"nmos_fingers = {numbers(stage.fingers_n for stage in stages)}",
         f"pmos_fingers = {numbers(stage.fingers_p for stage in stages)}",
         "",
+        *_table("divider", design.divider),
         "[match]",
         f"source_ohm = {design.network.source_ohm:g}",
         f"inductance_nh = {design.network.inductance * 1e9:.4f}",

@@ -28,6 +28,30 @@ class DriverSizing:
 
 
 @dataclass(frozen=True)
+class DividerSizing:
+    length_um: float
+    clock_um: float
+    clock_fingers: int
+    data_um: float
+    data_fingers: int
+    hold_um: float
+    hold_fingers: int
+    load_um: float
+    load_length_um: float
+    restore_nmos_um: float
+    restore_pmos_um: float
+    keeper_nmos_um: float
+    keeper_pmos_um: float
+    reference_um: float
+    reference_length_um: float
+    diode_um: float
+    diode_fingers: int
+    bias_resistor_um: float
+    bias_resistor_length_um: float
+    coupling_side_um: float
+
+
+@dataclass(frozen=True)
 class MatchSizing:
     source_ohm: float
     inductance_nh: float
@@ -39,6 +63,7 @@ class Sizing:
     kit: str
     mixer: MixerSizing
     drivers: DriverSizing | None = None
+    divider: DividerSizing | None = None
     match: MatchSizing | None = None
     predicted: dict[str, float] = field(default_factory=dict)
 
@@ -114,9 +139,10 @@ def load(path: str | Path) -> Sizing:
         raise SizingError(f"sizing file {path} is not valid TOML: {error}") from None
     if not isinstance(data.get("kit"), str):
         raise SizingError(f"sizing file {path} names no kit")
-    unknown = sorted(set(data) - {"kit", "mixer", "drivers", "match", "predicted"})
+    unknown = sorted(set(data) - {"kit", "mixer", "drivers", "divider", "match", "predicted"})
     if unknown:
         raise SizingError(f"sizing file {path} has unknown tables {unknown}")
     match = _section(data, "match", MatchSizing) if "match" in data else None
+    divider = _section(data, "divider", DividerSizing) if "divider" in data else None
     return Sizing(kit=data["kit"], mixer=_section(data, "mixer", MixerSizing), drivers=_drivers(data),
-                  match=match, predicted=_numbers(data, "predicted"))
+                  divider=divider, match=match, predicted=_numbers(data, "predicted"))
