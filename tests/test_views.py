@@ -6,9 +6,9 @@ import pytest
 from tiaro import build, kits, sizing
 from tiaro.__main__ import main
 from tiaro.circuit import Block, Device
-from tiaro.lo import DRIVER_PORTS, drivers
+from tiaro.lo import DIVIDER_PORTS, DRIVER_PORTS, INPUT_PORTS, LATCH_OUTPUTS, divider, drivers, input_stage
 from tiaro.mixer import CORE_PORTS, switch_core
-from tiaro.views import cell_layout
+from tiaro.views import cell_layout, input_layout
 
 
 def parse_subcircuit(text: str):
@@ -162,8 +162,8 @@ def layer_region(layout, cell, kit, name):
     return kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.layers[name])))
 
 
-def connected_nets(layout, cell, kit) -> int:
-    """Pieces that diffusion, poly, contacts, Metal1 to Metal3 and their vias join into."""
+def extracted(layout, cell, kit):
+    """Diffusion, poly, contacts, Metal1 to Metal3 and their vias joined into nets, with the layers."""
     extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
 
     def layer(name):
@@ -172,7 +172,8 @@ def connected_nets(layout, cell, kit) -> int:
     poly = layer("gatpoly")
     diffusion = layer("activ") - poly
     extractor.register(diffusion, "diffusion")
-    stack = [layer(name) for name in ("cont", "metal1", "via1", "metal2", "via2", "metal3")]
+    names = ("cont", "metal1", "via1", "metal2", "via2", "metal3")
+    stack = [layer(name) for name in names]
     for item in [diffusion, poly] + stack:
         extractor.connect(item)
     extractor.connect(diffusion, stack[0])
@@ -180,6 +181,11 @@ def connected_nets(layout, cell, kit) -> int:
     for lower, upper in zip(stack, stack[1:]):
         extractor.connect(lower, upper)
     extractor.extract_netlist()
+    return extractor, dict(zip(names, stack))
+
+
+def connected_nets(layout, cell, kit) -> int:
+    extractor, _ = extracted(layout, cell, kit)
     return len(list(extractor.netlist().circuit_by_name(cell.name).each_net()))
 
 
@@ -335,3 +341,165 @@ def test_cell_refuses_a_port_on_no_device(kit):
     ])
     with pytest.raises(ValueError, match=r"ports \['z'\] are on no device"):
         cell_layout.draw(kit, block)
+
+
+def test_narrow_finger_gets_contact_pads(kit):
+    block = Block("narrow", ["a", "y", "vdd", "vss"], [
+        Device("n1", kit.nmos, 0.15, 0.13, 1, {"d": "y", "g": "a", "s": "vss", "b": "vss"}),
+        Device("p1", kit.pmos, 0.15, 0.3, 1, {"d": "y", "g": "a", "s": "vdd", "b": "vdd"}),
+    ])
+    canvas = cell_layout.draw(kit, block)
+    channels = (canvas.region("gatpoly") & canvas.region("activ")).merged()
+    assert sorted((box.width(), box.height()) for box in (shape.bbox() for shape in channels.each())) == [
+        (130, 150), (300, 150)]
+    assert (canvas.region("cont") - canvas.region("activ") - canvas.region("gatpoly")).is_empty()
+    devices = canvas.region("activ").merged().interacting(canvas.region("gatpoly"))
+    assert devices.count() == 2
+    assert (canvas.region("cont") & devices).merged().count() == 4
+    assert connected_nets(canvas.layout, canvas.cell, kit) == len(block.nets())
+
+
+def test_label_must_name_an_inner_net(kit):
+    block = Block("inverter", ["a", "y", "vdd", "vss"], [
+        Device("n1", kit.nmos, 0.5, 0.13, 1, {"d": "y", "g": "a", "s": "vss", "b": "vss"}),
+        Device("p1", kit.pmos, 1.0, 0.13, 1, {"d": "y", "g": "a", "s": "vdd", "b": "vdd"}),
+    ])
+    with pytest.raises(ValueError, match=r"not labels: \['y'\]"):
+        cell_layout.draw(kit, block, labels=["y"])
+    with pytest.raises(ValueError, match="no track to label z"):
+        cell_layout.draw(kit, block, labels=["z"])
+
+
+# LO divider and its input cell
+
+@pytest.fixture(scope="module")
+def divider_views(driver_views, kit, root):
+    output, _ = driver_views
+    design = sizing.load(root / "designs/sg13g2.toml").divider
+    return output, divider(kit, design), input_stage(kit, design), design
+
+
+def test_divider_netlist_is_two_latches_with_restores_and_bias(divider_views, kit):
+    output, block, _, design = divider_views
+    name, ports, devices = parse_subcircuit((output / f"{block.name}.spice").read_text())
+    assert name == "tiaro_lo_divider"
+    assert ports == block.ports == DIVIDER_PORTS
+    assert len(devices) == 36
+    models = [model for _, model, _ in devices.values()]
+    assert (models.count(kit.nmos), models.count(kit.pmos)) == (23, 13)
+    for device in block.devices:
+        nets, model, sizes = devices[device.name]
+        assert nets == [device.nets[terminal] for terminal in device.terminals()]
+        assert model == device.model
+        assert micro(sizes["w"]) == pytest.approx(device.w, rel=1e-4)
+        assert micro(sizes["l"]) == pytest.approx(device.l, rel=1e-4)
+        assert int(sizes["ng"]) == device.fingers
+    inner = {"m", "mb", "s", "sb", "t_m", "h_m", "t_s", "h_s", "vb"}
+    assert block.nets() == set(DIVIDER_PORTS) | inner
+
+    # each latch's data pair takes the other latch's outputs, clocked in turn
+    gates = {name: nets[1] for name, (nets, _, _) in devices.items()}
+    assert [gates[name] for name in ("nd_m", "nd_mb", "nd_s", "nd_sb")] == ["s", "sb", "mb", "m"]
+    assert [gates[name] for name in ("nck_m", "nckb_m", "nck_s", "nckb_s")] == ["ckp", "ckn", "ckn", "ckp"]
+    assert devices["nd_m"][2]["w"] == f"{design.data_um:g}u"
+
+
+def test_input_netlist_is_two_coupling_capacitors(divider_views, kit):
+    output, _, block, design = divider_views
+    name, ports, devices = parse_subcircuit((output / f"{block.name}.spice").read_text())
+    assert name == "tiaro_lo_input"
+    assert ports == block.ports == INPUT_PORTS
+    assert {name: nets for name, (nets, _, _) in devices.items()} == {
+        "c_p": ["ckp", "lo2x_p"], "c_n": ["ckn", "lo2x_n"]}
+    for _, model, sizes in devices.values():
+        assert model == kit.capacitor
+        assert micro(sizes["w"]) == micro(sizes["l"]) == pytest.approx(design.coupling_side_um)
+
+
+@pytest.mark.parametrize("cell, left", [
+    ("tiaro_lo_divider", ("ckp", "ckn")),
+    ("tiaro_lo_input", ("lo2x_p", "lo2x_n")),
+])
+def test_lo_cell_pins_every_port_on_its_side(divider_views, kit, cell, left):
+    output = divider_views[0]
+    block = divider_views[1] if cell == "tiaro_lo_divider" else divider_views[2]
+    layout, drawn = read_cell(output / f"{cell}.gds", cell)
+    boundary = layer_region(layout, drawn, kit, "boundary")
+    assert boundary.count() == 1
+    assert boundary.bbox() == drawn.bbox()
+    outline = boundary.bbox()
+    pins = pin_boxes(layout, drawn, kit)
+    assert set(pins) == set(block.ports)
+    for port, box in pins.items():
+        assert outline.contains(box.p1) and outline.contains(box.p2)
+        if port in ("vdd", "vss"):
+            assert (box.left, box.right) == (outline.left, outline.right)
+        elif port in left:
+            assert box.left == outline.left
+        else:
+            assert box.right == outline.right
+    text = (output / f"{cell}.lef").read_text()
+    assert re.findall(r"^  PIN (\S+)", text, re.M) == block.ports
+
+
+def test_divider_labels_each_latch_output_on_its_track(divider_views, kit):
+    output, block, _, _ = divider_views
+    layout, cell = read_cell(output / f"{block.name}.gds", block.name)
+    number = kit.layers["metal3"][0]
+    texts = [shape.text for shape in cell.shapes(layout.layer(number, kit.label_datatype)).each() if shape.is_text()]
+    assert sorted(text.string for text in texts) == sorted(LATCH_OUTPUTS) == ["m", "mb", "s", "sb"]
+    extractor, layers = extracted(layout, cell, kit)
+    labelled = {text.string: extractor.probe_net(layers["metal3"], kdb.Point(text.x, text.y)) for text in texts}
+    assert all(net is not None for net in labelled.values())
+    pinned = {port: extractor.probe_net(layers[name], box.center())
+              for port, box in pin_boxes(layout, cell, kit).items()
+              for name in ("metal1", "metal3") if extractor.probe_net(layers[name], box.center()) is not None}
+    clusters = [net.cluster_id for net in list(labelled.values()) + list(pinned.values())]
+    assert len(set(clusters)) == len(clusters) == 4 + len(block.ports)
+    assert connected_nets(layout, cell, kit) == len(block.nets())
+
+
+def test_divider_cell_draws_every_finger_below_metal4(divider_views, kit):
+    output, block, _, _ = divider_views
+    layout, cell = read_cell(output / f"{block.name}.gds", block.name)
+    channels = (layer_region(layout, cell, kit, "gatpoly") & layer_region(layout, cell, kit, "activ")).merged()
+    assert channels.count() == sum(device.fingers for device in block.devices) == 61
+    for name in ("metal4", "metal5", "topmetal1"):
+        assert layer_region(layout, cell, kit, name).is_empty()
+
+
+def test_input_cell_brings_each_plate_to_its_pin(divider_views, kit):
+    output, _, block, design = divider_views
+    layout, cell = read_cell(output / f"{block.name}.gds", block.name)
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    names = ("metal3", "via3", "metal4", "via4", "metal5", "topvia1", "topmetal1")
+    stack = {name: extractor.make_polygon_layer(layout.layer(*kit.layers[name]), name) for name in names}
+    for name in names:
+        extractor.connect(stack[name])
+    for lower, upper in zip(names, names[1:]):
+        extractor.connect(stack[lower], stack[upper])
+    extractor.extract_netlist()
+    pins = pin_boxes(layout, cell, kit)
+    mims = list(layer_region(layout, cell, kit, "mim").merged().each())
+    assert len(mims) == 2
+    side = round(design.coupling_side_um * 1000)
+    assert all((mim.bbox().width(), mim.bbox().height()) == (side, side) for mim in mims)
+    plates = set()
+    for device in block.devices:
+        mim = next(item.bbox() for item in mims
+                   if extractor.probe_net(stack["metal3"], pins[device.nets["plus"]].center()).cluster_id
+                   == extractor.probe_net(stack["topmetal1"], item.bbox().center()).cluster_id)
+        bottom = extractor.probe_net(stack["metal5"], mim.center())
+        assert bottom.cluster_id == extractor.probe_net(stack["metal3"], pins[device.nets["minus"]].center()).cluster_id
+        plates.add(mim)
+    assert len(plates) == 2
+    assert len(list(extractor.netlist().circuit_by_name(cell.name).each_net())) == 4
+
+
+def test_input_cell_refuses_other_devices(kit):
+    block = Block("bad", ["a", "b", "vss"], [
+        Device("c1", kit.capacitor, 5.0, 5.0, 1, {"plus": "a", "minus": "b"}),
+        Device("n1", kit.nmos, 1.0, 0.13, 1, {"d": "a", "g": "a", "s": "vss", "b": "vss"}),
+    ])
+    with pytest.raises(ValueError, match="draws two capacitors and nothing else"):
+        input_layout.draw(kit, block)

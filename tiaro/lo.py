@@ -33,8 +33,21 @@ LATCHES = {
     "m": {"d": "sb", "db": "s", "q": "m", "qb": "mb", "track": "ckp", "hold": "ckn"},
     "s": {"d": "m", "db": "mb", "q": "s", "qb": "sb", "track": "ckn", "hold": "ckp"},
 }
+LATCH_OUTPUTS = [nets[output] for nets in LATCHES.values() for output in ("q", "qb")]
 # each latch's outputs restored to full swing: d_ip follows m, d_qp follows s
 RESTORES = {"m": {"m": "d_in", "mb": "d_ip"}, "s": {"s": "d_qn", "sb": "d_qp"}}
+
+
+# left to right in the cell: clock devices and bias by the clock pins, the master's hold pair, the
+# four data pairs with the master's restoring inverters among them, the slave's hold pair and
+# restoring inverters, the keepers by the output pins. Of the orders compared, this one gave the
+# least extracted wiring on m, mb, s and sb with ckp and ckn loaded alike.
+DIVIDER_ORDER = [
+    "nckb_s", "nck_m", "nbias_p", "ndio", "pref", "nckb_m", "nbias_n", "nck_s",
+    "nh_mb", "nh_m", "nd_m", "pl_m", "nr_in", "pr_in", "nd_s", "pl_s",
+    "nd_sb", "pl_sb", "nr_ip", "pr_ip", "nd_mb", "pl_mb", "nh_s", "nh_sb",
+    "nr_qn", "pr_qn", "nr_qp", "pr_qp", "nk_in", "pk_in", "nk_ip", "pk_ip", "nk_qn", "pk_qn", "nk_qp", "pk_qp",
+]
 
 
 def _mos(kit, name, model, width, length, fingers, drain, gate, source):
@@ -88,10 +101,14 @@ def _bias(kit, sizing: DividerSizing) -> list[Device]:
 
 
 def divider(kit, sizing: DividerSizing, name: str = "tiaro_lo_divider") -> Block:
-    """Divide-by-two of the coupled 2xLO clock into four restored phases, with its clock bias."""
+    """Divide-by-two of the coupled 2xLO clock into four restored phases, with its clock bias, its
+    devices in their layout order."""
     devices = _bias(kit, sizing) + _latch(kit, sizing, "m") + _restore(kit, sizing, "m")
     devices += _latch(kit, sizing, "s") + _restore(kit, sizing, "s")
-    return Block(name, list(DIVIDER_PORTS), devices)
+    found = {device.name: device for device in devices}
+    if sorted(found) != sorted(DIVIDER_ORDER):
+        raise ValueError(f"{name}: the layout order lists {sorted(DIVIDER_ORDER)}, not the devices {sorted(found)}")
+    return Block(name, list(DIVIDER_PORTS), [found[device] for device in DIVIDER_ORDER])
 
 
 def input_stage(kit, sizing: DividerSizing, name: str = "tiaro_lo_input") -> Block:

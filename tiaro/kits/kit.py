@@ -43,6 +43,7 @@ class Kit:
     # layout facts, absent until the kit's layout is drawn
     layers: dict[str, tuple[int, int]] = field(default_factory=dict)
     pin_datatype: int = 0
+    label_datatype: int = 0
     metals: list[str] = field(default_factory=list)
     cuts: dict[str, str] = field(default_factory=dict)
     lef_names: dict[str, str] = field(default_factory=dict)

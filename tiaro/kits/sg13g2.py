@@ -25,6 +25,8 @@ LAYERS = {
     "boundary": (189, 4),
 }
 PIN_DATATYPE = 2
+# a text on a metal's label datatype names its net for extraction and makes no port
+LABEL_DATATYPE = 25
 
 # routing layers bottom up, with the cut below each
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
@@ -86,6 +88,7 @@ def load():
         spice_init=[f"osdi '{osdi}/psp103.osdi'"],
         layers=LAYERS,
         pin_datatype=PIN_DATATYPE,
+        label_datatype=LABEL_DATATYPE,
         metals=METALS,
         cuts=CUTS,
         lef_names=LEF_NAMES,

@@ -1,4 +1,5 @@
 import math
+from collections.abc import Collection
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -60,10 +61,10 @@ class Pitches:
                    gate_reach, gate_reach + rule("M1_b") - rule("Act_b"))
 
 
-def draw(kit, block: Block, sides: dict[str, str] | None = None) -> Canvas:
+def draw(kit, block: Block, sides: dict[str, str] | None = None, labels: Collection[str] = ()) -> Canvas:
     """A row of NMOS on the lower rail and a row of PMOS on the upper one, in the Block's order, each net
     on a Metal3 track between the rows; signal ports end on the left or right edge (sides, else the
-    nearer one).
+    nearer one). Each internal net in labels gets a text label, no pin, on its longest track.
     """
     rails = _check(kit, block)
     pitches = Pitches.of(kit)
@@ -71,6 +72,9 @@ def draw(kit, block: Block, sides: dict[str, str] | None = None) -> Canvas:
     unknown = sorted(set(sides) - set(block.ports))
     if unknown or any(side not in ("left", "right") for side in sides.values()):
         raise ValueError(f"{block.name}: sides must map ports to left or right, not {sides}")
+    unlabelled = sorted(set(labels) & (set(block.ports) | set(rails.values())))
+    if unlabelled:
+        raise ValueError(f"{block.name}: ports and rails have pins, not labels: {unlabelled}")
 
     # devices, the upper row apart until the channel's height is known
     canvas = Canvas(kit, block.name)
@@ -154,6 +158,13 @@ def draw(kit, block: Block, sides: dict[str, str] | None = None) -> Canvas:
             canvas.box("metal1", x - half, geometry.stripe_bottom, x + half, rail.bottom)
 
     _wire(canvas, routes, rail_boxes, pitches)
+    for net in labels:
+        tracks = [route for route in routes.values() if route.net == net]
+        if not tracks:
+            raise ValueError(f"{block.name}: no track to label {net} on")
+        track = max(tracks, key=lambda route: (route.right - route.left, route.key))
+        middle = (track.left + track.right) // 2
+        canvas.label("metal3", net, middle - middle % 5, track.y)
 
     # pins and boundary
     for port in block.ports:

@@ -45,6 +45,13 @@ class Canvas:
         self.cell.shapes(pin_layer).insert(kdb.Text(net, kdb.Trans(shape.center().x, shape.center().y)))
         self.pins.append((net, layer, shape))
 
+    def label(self, layer: str, net: str, x: int, y: int):
+        """A net name on a drawn shape, kept by extraction but no pin."""
+        if self.region(layer).interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).is_empty():
+            raise ValueError(f"{self.cell.name}: no {layer} under the label {net} at {x},{y}")
+        label_layer = self.index(layer, self.kit.label_datatype)
+        self.cell.shapes(label_layer).insert(kdb.Text(net, kdb.Trans(x, y)))
+
     def paste(self, other: "Canvas", trans: kdb.Trans):
         """Every shape of another canvas, moved by trans; its pins are not carried over."""
         for index in other.layout.layer_indexes():
@@ -162,7 +169,7 @@ def transistor(canvas: Canvas, device: Device, x0: int, y0: int, gate_reach: int
     if mirror:
         scratch = Canvas(kit, device.name)
         drawn = transistor(scratch, device, x0, y0, gate_reach, gate_below, gate_column, vias)
-        flip = kdb.Trans(kdb.Trans.M0, kdb.Vector(0, 2 * y0 + drawn.active.height()))
+        flip = kdb.Trans(kdb.Trans.M0, kdb.Vector(0, y0 + drawn.active.top))
         canvas.paste(scratch, flip)
         return drawn.transformed(flip)
     if device.model not in (kit.nmos, kit.pmos):
@@ -174,12 +181,20 @@ def transistor(canvas: Canvas, device: Device, x0: int, y0: int, gate_reach: int
     if length < rule("Gat_a") or width < rule("Act_a"):
         raise ValueError(f"{device.name}: below the kit's minimum size")
     contact, contact_space = rule("Cnt_a"), rule("Cnt_b")
-    end = rule("Cnt_c") + contact + rule("Cnt_f")
-    middle = 2 * rule("Cnt_f") + contact
+    contact_pad = contact + 2 * rule("Cnt_c")
+    narrow = width < contact_pad
+    clear = max(rule("Cnt_f"), rule("Cnt_c") + rule("Gat_d")) if narrow else rule("Cnt_f")
+    end = rule("Cnt_c") + contact + clear
+    middle = 2 * clear + contact
     pitch = length + middle
     fingers = device.fingers
     active_width = 2 * end + fingers * length + (fingers - 1) * middle
     active = canvas.box("activ", x0, y0, x0 + active_width, y0 + width)
+    if narrow:
+        # a finger too narrow for a contact widens to a contact pad at each column, Gat.d clear of the gate
+        pad_bottom = y0 + (width - contact_pad) // 2
+        pad_bottom -= pad_bottom % grid
+        active = kdb.Box(x0, pad_bottom, x0 + active_width, pad_bottom + contact_pad)
     if device.model == kit.pmos:
         implant = max(rule("pSD_c"), rule("pSD_i"))
         canvas.box("psd", active.left - implant, active.bottom - implant, active.right + implant,
@@ -195,12 +210,17 @@ def transistor(canvas: Canvas, device: Device, x0: int, y0: int, gate_reach: int
         raise ValueError(f"{device.name}: no column {gate_column} for the gate via")
 
     # source and drain stripes, lengthened away from the gate strap where Metal1's minimum area needs it
-    rows = (width - 2 * rule("Cnt_c") + contact_space) // (contact + contact_space)
-    if rows < 1:
-        raise ValueError(f"{device.name}: finger too narrow for a contact")
+    if narrow:
+        rows = 1
+        contact_bottom = pad_bottom + rule("Cnt_c")
+        for column in columns:
+            canvas.box("activ", column - contact_pad // 2, pad_bottom, column + contact_pad // 2,
+                       pad_bottom + contact_pad)
+    else:
+        rows = (width - 2 * rule("Cnt_c") + contact_space) // (contact + contact_space)
+        contact_bottom = y0 + (width - rows * contact - (rows - 1) * contact_space) // 2
+        contact_bottom -= contact_bottom % 5
     span = rows * contact + (rows - 1) * contact_space
-    contact_bottom = y0 + (width - span) // 2
-    contact_bottom -= contact_bottom % 5
     stripe_bottom = contact_bottom - rule("M1_c1")
     stripe_top = contact_bottom + span + rule("M1_c1")
     half = stripe_half(kit)
@@ -216,8 +236,10 @@ def transistor(canvas: Canvas, device: Device, x0: int, y0: int, gate_reach: int
             canvas.cuts("via1", column - via_half, stripe_bottom + rule("V1_c1"), column + via_half,
                         stripe_top - rule("V1_c1"))
 
-    # gates, joined by a poly bar below the active, widened under a single finger to take a contact
-    gap = max(rule("Gat_c"), rule("Cnt_e") - rule("Cnt_d"))
+    # gates, joined by a poly bar below the active, widened under a single finger to take a contact; the
+    # bar's Metal1 strap keeps M1.b from stripes that a narrow finger's pads bring low
+    strap_rise = rule("Cnt_d") - rule("M1_c1")
+    gap = max(rule("Gat_c"), rule("Cnt_e") - rule("Cnt_d"), y0 - stripe_bottom + rule("M1_b") - strap_rise)
     bar_top = y0 - gap
     bar_bottom = bar_top - contact - 2 * rule("Cnt_d")
     bar_left, bar_right = gates[0], gates[-1] + length
