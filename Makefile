@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 KITS := sg13g2
 BUILD := build
 
-.PHONY: all views test signoff study characterise sizing proofs wiring clean
+.PHONY: all views test signoff study divider-study characterise sizing proofs wiring clean
 
 all: views
 
@@ -38,6 +38,9 @@ proofs: $(VENV)/.installed
 
 study: $(VENV)/.installed
 	$(PY) -m tiaro.studies.baseband_load
+
+divider-study: $(VENV)/.installed
+	$(PY) -m tiaro.studies.divider
 
 clean:
 	rm -rf $(BUILD)
