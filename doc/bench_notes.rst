@@ -225,3 +225,69 @@ repaired      ff_cold    -89.262      0.08867         0.12311         457.53
 The repaired core meets the -60 dBm goal with 29 dB to spare at its worst corner (ff_cold), against a 26 dB miss on the first layout. The schematic shows neither leak nor offset, so what remains comes from the extracted layout.
 
 At tt the schematic draws 247.7 uW of LO power, 0.7 % under the 249.5 uW that C V^2 f gives for the switch gates in ``designs/sg13g2.toml``, and the extracted core 116.4 uW more. The extraction's own accounting of the LO wiring (mixer core notes) is 142.7 uW. A run of the same bench at tt on the extracted netlist with its twelve transistors removed, so that the LO sources drive the wiring alone, drew 146.7 uW, 2.8 % above that accounting. The devices differ between the two netlists: Magic gives one transistor per finger with ``pre_layout=0``, while the schematic has one multi-finger device per switch with the models' default layout estimate (``pre_layout=1``). The schematic with ``pre_layout=0`` added to every switch drew 173.8 uW at 300 cycles. The device share of the extracted core's power was not separated further.
+
+Start-up bench
+==============
+
+The start-up bench ``benches/sg13g2/startup.sp`` checks that the LO chain leaves the state in which each latch holds its two outputs equal, which a symmetric divider can keep forever, and reaches four phases in the right order. It runs ``tiaro_lo_input``, ``tiaro_lo_divider`` and ``tiaro_lo_drivers`` with ``tiaro_mixer_core`` as the drivers' load, all from signoff's extraction. The bench is listed in ``signoff/mixer_sg13g2.toml`` as ``startup``.
+
+Testbench
+---------
+
+==============  ==============================================================================
+element         value
+==============  ==============================================================================
+vdd             ramp from 0 V to the corner's supply over 4 LO cycles (1.64 ns)
+lo2x_p          sine around vdd/2, 0.4 V peak, 4880 MHz, present from the start
+lo2x_n          as lo2x_p, inverted
+latch outputs   ``xdivider.m`` to ``xdivider.mb`` and ``xdivider.s`` to ``xdivider.sb`` shorted by 10 ohm switches until release at 100 LO cycles (40.98 ns), then opened over three time steps
+rf              50 ohm to ground, no tone
+bb outputs      no load beyond the core's capacitors
+==============  ==============================================================================
+
+The hold lasts long enough for the clock bias to settle, which on the schematic takes 25 to 68 LO cycles from the ramp (divider study). The run lasts 160 LO cycles (65.57 ns) with ``.options klu``, one thread, and a time step and largest time step of one sixtieth of the LO period. The whole run is linearized and written to ``startup.dat`` (time and the four LO phases at the switch gates), and the deck prints ``f_lo``, ``lo_high``, ``release``, ``lo_cycles`` and ``window_cycles`` (20).
+
+Figures
+-------
+
+After every run signoff calls ``.venv/bin/python -m tiaro.measure startup $SIGNOFF_DIR``. A good LO cycle starts with a rise of ``lo_ip`` through ``lo_high``/2, ends with the next one a period T later within T/8, and holds exactly one rise each of ``lo_qp``, ``lo_in`` and ``lo_qn``, at T/4, T/2 and 3T/4 within T/8, so I leads Q.
+
+=====================  =====  ============================================================================
+figure                 unit   definition
+=====================  =====  ============================================================================
+startup_cycles         cycle  from release to the first ``lo_ip`` rise after which every cycle is good
+quadrature_error_deg   deg    largest of the three below, signed
+error_qp_deg           deg    mean pulse centre of ``lo_qp`` against ``lo_ip``'s in the same cycle, less 90, over the last 20 cycles
+error_in_deg           deg    as error_qp_deg, ``lo_in`` less 180
+error_qn_deg           deg    as error_qp_deg, ``lo_qn`` less 270
+duty_min, duty_max     1      fraction of the window above ``lo_high``/2, least and greatest of the four phases
+swing_min_v            V      least peak-to-peak swing of the four phases over the window
+=====================  =====  ============================================================================
+
+A run that never settles in order, or settles fewer than 20 cycles before its end, fails with the reason (no edges, a stuck phase, the input rate, I and Q swapped, another order). The tests check each of these on synthetic waveforms, a 5 ps skew of ``lo_qp`` against the hand figure of 4.392 degrees in both signs, the worst pick in both orders, the T/8 tolerance 1 ps inside and outside, an ngspice run of ideal delayed sources, and garbled, truncated, empty and incomplete logs and data.
+
+Sign-off
+--------
+
+As with the leak bench, two stretch rows run the bench and gate nothing, and two goals read them: ``startup`` at tt, ss_hot and ff_cold, and ``startup_slow_cold`` at ss_hot with ``at = {temp = -40}``, which is slow process, -40 C and 1.08 V. Both goals are at most 20 cycles after release. The bound leaves a factor of five over the slowest schematic start below, and 20 cycles (8.2 ns) after the bias has settled is short against the settling of the baseband capacitors (about 54 ns).
+
+Results
+-------
+
+The schematic figures are from ``signoff sim signoff/mixer_sg13g2.toml startup --corner C --schematic`` (AMD EPYC host, 25 to 39 s each with three runs side by side), the extracted ones from ``signoff run signoff/mixer_sg13g2.toml -j 4``.
+
+=========  ===========  ==============  ====================  ========  ===========
+view       corner       startup_cycles  quadrature_error_deg  duty      swing_min_v
+=========  ===========  ==============  ====================  ========  ===========
+schematic  tt           1.46            0.0003                0.514     1.273
+schematic  ss_hot       1.65            -0.024                0.584     1.151
+schematic  ff_cold      3.81            0.0001                0.487     1.388
+schematic  slow_cold    1.65            -0.034                0.630     1.167
+extracted  every one    none            none                  none      none
+=========  ===========  ==============  ====================  ========  ===========
+
+On the extracted cells the divider does not divide at any of the four conditions. At tt ``lo_ip`` and ``lo_qp`` stay high and ``lo_in`` and ``lo_qn`` low after release, and at slow_cold no phase moves. Runs of the extracted divider and drivers without the core show the latches still toggling while the restore inverters no longer switch. The routing channel of the divider adds 11 to 14 fF to each latch output, mostly as coupling to the tails and to the restored outputs, and the latch low level rises from about 0.2 V to 0.43 V at tt, which the restore inverters, whose threshold is near 0.55 V, do not follow. The two goals stand in signoff/pending.
+
+The duty cycle at the slow corners (0.58 at ss_hot, 0.63 at slow_cold) comes from the restore inverters, whose threshold lies below the middle of the latch swing there, and widens the AND windows into their neighbours.
+
+Each extracted run took 100 to 142 s of wall time in ``signoff run`` with four runs and other jobs sharing the host, 1.5 to 2.2 s per simulated ns.

@@ -91,12 +91,12 @@ Second review
    * - R3
      - Every bench presets the divider from ``.ic``, so a divider whose latches come up with equal outputs and never separate, at slow process, -40 C and 1.08 V for instance, would pass every row and fail in use.
      - high
-     - Not built yet. The divider gets a start-up run of its extracted netlist from a supply ramp with the latch outputs forced equal and then released, which must give correct quadrature within a stated number of cycles, also at slow process, cold and low supply.
-     - the divider's start-up run (``tiaro:bench:startup``)
+     - The start-up bench runs the extracted input cell, divider and drivers with the extracted core as load from a supply ramp, with each latch's outputs shorted until 100 LO cycles and then released, and counts the cycles until the four phases run in order. Its goals allow 20 cycles at tt, ss_hot, ff_cold and slow process, -40 C, 1.08 V. On the schematic it starts in 1.5 to 3.8 cycles. The extracted divider does not divide, so both goals stand open.
+     - the start-up bench (bench notes), ``mixer_sg13g2:goals:spec.startup`` and ``spec.startup_slow_cold`` in signoff/pending
    * - R4
      - At the plan's 0.515 s/ns, 123 quadrature runs of 30 ns take 32 core-minutes against the 15 allowed for both kits, and two noise records take 17 core-minutes, so the total reaches about 124 core-minutes before SKY130 and before extraction slows the runs.
      - medium
-     - Held, and worse than stated. The extracted core with ideal LO runs at 0.75 s/ns (0.10 s/ns on its schematic), and a schematic divider and driver prototype on the extracted core at 0.97 to 1.17 s/ns (see the bench notes). At that speed 123 quadrature runs of 30 ns take 60 to 72 core-minutes and twelve tones and twotone runs of 1.22 us take 236 to 285. The long benches must use the shorter least-squares window that the plan allows, and the phase and noise methods must be chosen to fit. The extracted divider and drivers do not exist yet.
+     - Held, and worse than stated. The extracted core with ideal LO runs at 0.75 s/ns (0.10 s/ns on its schematic), and a schematic divider and driver prototype on the extracted core at 0.97 to 1.17 s/ns (see the bench notes). At that speed 123 quadrature runs of 30 ns take 60 to 72 core-minutes and twelve tones and twotone runs of 1.22 us take 236 to 285. The long benches must use the shorter least-squares window that the plan allows, and the phase and noise methods must be chosen to fit. The extracted divider and drivers are drawn, but the divider does not divide after extraction, so no LO path bench has been timed on them yet.
      - the bench notes; the budget stays open (``tiaro:budget:prototype``, ``tiaro:budget:ci``)
 
 Third review
@@ -129,8 +129,8 @@ Third review
    * - R8
      - A current-mode latch with the kit's resistors as loads falls outside the specification's device list (sg13_lv_nmos, sg13_lv_pmos, cap_cmim), and the locked corners set the capacitor corner but not the resistor corner, so its swing and time constant would be signed off at typical resistance at every corner.
      - medium
-     - The divider uses MOS loads only.
-     - the divider study and the drawn divider, not built yet (``tiaro:cells:divider``)
+     - The divider uses MOS loads only: PMOS in triode with their gates on vss, and NMOS in triode as the bias resistors of the coupled clocks.
+     - the divider study and the drawn divider, which passes lvs with sg13_lv_nmos, sg13_lv_pmos and cap_cmim only
    * - R9
      - The CI budget summed to exactly 120 core-minutes, which treats the 60-minute requirement as a target, and it was planned on the faster of two hosts (0.31 to 0.35 s/ns on AMD EPYC against 0.72 to 0.82 s/ns on a 2.0 GHz Xeon). On the slower host the simulation alone would take about 250 core-minutes.
      - high

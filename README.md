@@ -18,6 +18,8 @@ The sizing file and the data behind it are generated and committed. They are rem
     make sizing         # first sizing from the equations, designs/sg13g2.toml
     make proofs         # the equations against ngspice on unequal devices, decks in tests/cases/
 
+Two studies are run by hand and reported in `doc/`: `make study` (baseband load) and `make divider-study` (divider topologies, which needs signoff's extraction of the mixer core in build/signoff/).
+
 ## Tools
 
 Tiaro needs Python 3.11, ngspice 45, Magic, Netgen, KLayout and the PDKs under `$PDK_ROOT` (ihp-sg13g2, sky130A). Sign-off is the command `signoff`, which the project configures in `signoff/mixer_<kit>.toml` and does not ship:
