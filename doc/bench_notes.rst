@@ -286,7 +286,7 @@ schematic  slow_cold    1.65            -0.034                0.630     1.167
 extracted  every one    none            none                  none      none
 =========  ===========  ==============  ====================  ========  ===========
 
-On the extracted cells the divider does not divide at any of the four conditions. At tt ``lo_ip`` and ``lo_qp`` stay high and ``lo_in`` and ``lo_qn`` low after release, and at slow_cold no phase moves. Runs of the extracted divider and drivers without the core show the latches still toggling while the restore inverters no longer switch. The routing channel of the divider adds 11 to 14 fF to each latch output, mostly as coupling to the tails and to the restored outputs, and the latch low level rises from about 0.2 V to 0.43 V at tt, which the restore inverters, whose threshold is near 0.55 V, do not follow. The two goals stand in signoff/pending.
+On the extracted cells the divider does not divide at any of the four conditions. At tt ``lo_ip`` and ``lo_qp`` stay high and ``lo_in`` and ``lo_qn`` low after release, and at slow_cold no phase moves. Runs of the extracted divider and drivers without the core show the latches still toggling while the restore inverters no longer switch. The routing channel of the divider adds 11 to 14 fF to each latch output, mostly as coupling to the tails and to the restored outputs, and the latch low level rises from about 0.2 V to 0.43 V at tt, which the restore inverters, whose threshold is near 0.55 V, do not follow. At the slow corners the restore stage also fails to drive the drivers' input wiring (LO divider notes). The two goals stand in signoff/pending.
 
 The duty cycle at the slow corners (0.58 at ss_hot, 0.63 at slow_cold) comes from the restore inverters, whose threshold lies below the middle of the latch swing there, and widens the AND windows into their neighbours.
 

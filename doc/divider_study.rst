@@ -262,3 +262,8 @@ The LO power row asks for at most 1 mW at 1.2 V. The design draws 1.324 mW at tt
 clocked_cmos is the only candidate under 1 mW at all three process corners at 1.2 V (0.807 to 0.892 mW), but it does not start from a supply ramp at any of the five conditions within 300 LO cycles, so it cannot be used as it stands.
 
 The study leaves out mismatch, the layout of the divider and the drivers, which are schematic here, and any impedance of the 2xLO source.
+
+After extraction
+----------------
+
+The drawn design does not divide once its wiring is extracted, at any of tt, ss_hot, ff_cold and slow process, -40 C, 1.08 V, either from a preset state or in the start-up bench. Its routing channel loads each latch output with 11 to 14 fF and each tail with up to 19.5 fF, and the latch low level rises from about 0.2 V to between 0.43 V and 0.54 V. The LO divider notes give the extracted loads and the scratch runs that located the causes. The study's choice stands on the schematic figures above, and both the LO power row and the extracted start-up stay open.

@@ -53,3 +53,15 @@ Input cell layout
 -----------------
 
 ``c_p`` stands above ``c_n``, their Metal5 plates 1 um apart. Each capacitor brings both plates out on its outer side, ``c_p`` upward and ``c_n`` downward, so that no line passes under a plate: the bottom plate through a Metal5 tab on the left, the top plate through TopMetal1 and TopVia1 onto a Metal5 island on the right. A via stack takes each tab down to Metal3, which runs to the pin at its edge. The tabs are 2.5 um wide, which leaves 1.16 um between them on an 8.16 um capacitor. The cell is 9.36 um by 24.92 um (233.3 um2) with 11.6 fF of wiring, 3.8 fF on each clock pin and 4.0 fF on each 2xLO pin.
+
+Extracted behaviour
+-------------------
+
+The extracted divider does not divide. Scratch runs (not kept) of the extracted input cell, divider and drivers without the mixer core, started from a divided ``.ic`` and from a supply ramp at tt, ss_hot, ff_cold and slow process, -40 C, 1.08 V, showed these:
+
+- At tt the latches still toggle, with outputs between 0.44 V and 1.21 V, but the restore inverters, whose threshold is near 0.55 V, no longer switch, and the restored outputs stay near their rails. On the schematic the latch outputs reach 0.21 V.
+- With every capacitor of the divider's extraction scaled by 0.5 the divider still fails at tt. Scaled by 0.3 it divides from a preset state but not from the ramp. Halving only the coupling between signals, or removing the wiring of one group of nets (latch outputs, tails, restored outputs or clocks), is not enough.
+- At ss_hot and slow_cold the restore stage also fails to drive the drivers' input wiring (1.6 to 5.9 fF on d_ip to d_qn, 1.9 fF of it from d_qn to lo_ip). With the divider's own wiring removed, the extracted drivers still stop it there, while the same drivers fed from ideal 30 ps or 80 ps edges switch.
+- Other orders of the devices, wider track spacing and fewer, wider fingers change the latch output loads by 10 to 30 %, which is too little. Resizing the extracted netlist's restore stage, keepers, hold pair and reference did not make it divide, a latch twice as wide divided at tt only, at 2.1 mW, and narrower loads gave full swing at ss_hot but made the latches run at 2.3 to 2.5 LO periods per cycle.
+
+A divider that works after extraction therefore needs a restore stage that does not depend on the latch low level, drive for the drivers' input wiring at the slow corners, and a latch layout whose outputs do not share one channel with the tails. The start-up goals stand open in signoff/pending with this reason.
