@@ -137,6 +137,14 @@ def read_window(path: str | Path, names: tuple[str, ...] = LEAK_COLUMNS) -> dict
     return dict(zip(names, table.T))
 
 
+def _parameters(folder: str | Path, names: tuple[str, ...]) -> tuple[Path, list[float]]:
+    """The run's log and the positive figures that its deck echoed under these names."""
+    folder = Path(folder)
+    log = folder / LOG_NAME if folder.is_dir() else folder
+    found = figures(read_log(log))
+    return log, [positive(found, name, log) for name in names]
+
+
 def _whole(value: float, tolerance: float = 1e-6) -> int | None:
     nearest = round(value)
     return nearest if abs(value - nearest) <= tolerance else None
@@ -172,14 +180,8 @@ def lo_leak(folder: str | Path, data: str = LEAK_DATA_NAME) -> Leak:
     The window must hold a whole number of LO cycles on a uniform grid and end with the run.
     Its last point lies a whole number of cycles after its first and is left out of every sum.
     """
-    folder = Path(folder)
-    log = folder / LOG_NAME if folder.is_dir() else folder
-    found = figures(read_log(log))
-    f_lo = positive(found, "f_lo", log)
-    lo_high = positive(found, "lo_high", log)
-    r_source = positive(found, "r_source", log)
-    lo_cycles = positive(found, "lo_cycles", log)
-    window_cycles = positive(found, "window_cycles", log)
+    log, (f_lo, lo_high, r_source, lo_cycles, window_cycles) = _parameters(
+        folder, ("f_lo", "lo_high", "r_source", "lo_cycles", "window_cycles"))
 
     path = log.parent / data
     window = read_window(path)
@@ -345,14 +347,8 @@ def startup(folder: str | Path, data: str = STARTUP_DATA_NAME) -> Startup:
     Quadrature errors are means of the pulse centres against lo_ip's centre in the same cycle, and they,
     duty and swing are taken over the last window_cycles cycles of the run.
     """
-    folder = Path(folder)
-    log = folder / LOG_NAME if folder.is_dir() else folder
-    found = figures(read_log(log))
-    f_lo = positive(found, "f_lo", log)
-    lo_high = positive(found, "lo_high", log)
-    release = positive(found, "release", log)
-    lo_cycles = positive(found, "lo_cycles", log)
-    window_cycles = positive(found, "window_cycles", log)
+    log, (f_lo, lo_high, release, lo_cycles, window_cycles) = _parameters(
+        folder, ("f_lo", "lo_high", "release", "lo_cycles", "window_cycles"))
     if _whole(window_cycles) is None:
         raise LogError(f"{log}: 'window_cycles' is not a whole number: {window_cycles:g}")
     period = 1 / f_lo
