@@ -245,7 +245,7 @@ rf              50 ohm to ground, no tone
 bb outputs      no load beyond the core's capacitors
 ==============  ==============================================================================
 
-The hold lasts long enough for the clock bias to settle, which on the schematic takes 25 to 68 LO cycles from the ramp (divider study). The run lasts 160 LO cycles (65.57 ns) with ``.options klu``, one thread, and a time step and largest time step of one sixtieth of the LO period. The whole run is linearized and written to ``startup.dat`` (time and the four LO phases at the switch gates), and the deck prints ``f_lo``, ``lo_high``, ``release``, ``lo_cycles`` and ``window_cycles`` (20).
+The hold lasts long enough for the clock bias to settle, which on the schematic takes 21 to 64 LO cycles from the ramp (divider study). The run lasts 160 LO cycles (65.57 ns) with ``.options klu``, one thread, and a time step and largest time step of one sixtieth of the LO period. The whole run is linearized and written to ``startup.dat`` (time and the four LO phases at the switch gates), and the deck prints ``f_lo``, ``lo_high``, ``release``, ``lo_cycles`` and ``window_cycles`` (20).
 
 Figures
 -------
@@ -290,4 +290,4 @@ On the extracted cells the divider does not divide at any of the four conditions
 
 The duty cycle at the slow corners (0.58 at ss_hot, 0.63 at slow_cold) comes from the restore inverters, whose threshold lies below the middle of the latch swing there, and widens the AND windows into their neighbours.
 
-Each extracted run took 100 to 142 s of wall time in ``signoff run`` with four runs and other jobs sharing the host, 1.5 to 2.2 s per simulated ns.
+In ``.ci/run`` on a clean clone pinned to two processors of the AMD EPYC host (commit f0ce12c), each extracted start-up run took 48 to 56 s from deck to log, 0.73 to 0.85 s per simulated ns, and each leak run 36 to 43 s; the spec check took 188 s for the seven runs. With four runs side by side and other jobs on the host the start-up runs took 100 to 142 s.
