@@ -1,14 +1,16 @@
+import dataclasses
 import re
 
 import klayout.db as kdb
 import pytest
 
-from tiaro import build, kits, sizing
+from tiaro import build, kits, lo, sizing
 from tiaro.__main__ import main
 from tiaro.circuit import Block, Device
-from tiaro.lo import DIVIDER_PORTS, DRIVER_PORTS, INPUT_PORTS, LATCH_OUTPUTS, divider, drivers, input_stage
+from tiaro.lo import (BIAS_PORTS, DIVIDER_PORTS, DRIVER_PORTS, INPUT_PORTS, LATCH_OUTPUTS, LATCH_PORTS,
+                      RESTORE_PORTS, divider, drivers, input_stage)
 from tiaro.mixer import CORE_PORTS, switch_core
-from tiaro.views import cell_layout, input_layout
+from tiaro.views import cell_layout, divider_layout, input_layout, latch_layout
 
 
 def parse_subcircuit(text: str):
@@ -162,8 +164,9 @@ def layer_region(layout, cell, kit, name):
     return kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.layers[name])))
 
 
-def extracted(layout, cell, kit):
-    """Diffusion, poly, contacts, Metal1 to Metal3 and their vias joined into nets, with the layers."""
+def extracted(layout, cell, kit, highest="metal3"):
+    """Diffusion, poly, contacts, Metal1 up to the highest metal and their vias joined into nets, with the
+    layers."""
     extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
 
     def layer(name):
@@ -172,7 +175,9 @@ def extracted(layout, cell, kit):
     poly = layer("gatpoly")
     diffusion = layer("activ") - poly
     extractor.register(diffusion, "diffusion")
-    names = ("cont", "metal1", "via1", "metal2", "via2", "metal3")
+    names = ["cont", "metal1"]
+    for metal in kit.metals[1:kit.metals.index(highest) + 1]:
+        names += [kit.cuts[metal], metal]
     stack = [layer(name) for name in names]
     for item in [diffusion, poly] + stack:
         extractor.connect(item)
@@ -197,6 +202,18 @@ def pin_boxes(layout, cell, kit) -> dict[str, kdb.Box]:
         boxes = [shape.box for shape in shapes if shape.is_box()]
         for label in (shape.text for shape in shapes if shape.is_text()):
             found[label.string] = next(box for box in boxes if box.contains(kdb.Point(label.x, label.y)))
+    return found
+
+
+def pin_shapes(layout, cell, kit) -> list[tuple[str, str, kdb.Box]]:
+    """Every pin of a cell: its label, metal and shape."""
+    found = []
+    for name in kit.metals:
+        shapes = list(cell.shapes(layout.layer(kit.layers[name][0], kit.pin_datatype)).each())
+        boxes = [shape.box for shape in shapes if shape.is_box()]
+        for label in (shape.text for shape in shapes if shape.is_text()):
+            point = kdb.Point(label.x, label.y)
+            found += [(label.string, name, box) for box in boxes if box.contains(point)]
     return found
 
 
@@ -372,6 +389,19 @@ def test_label_must_name_an_inner_net(kit):
 
 # LO divider and its input cell
 
+DIVIDER_CELLS = {"tiaro_lo_latch": LATCH_PORTS, "tiaro_lo_restore": RESTORE_PORTS, "tiaro_lo_bias": BIAS_PORTS}
+DIVIDER_INSTANCES = {
+    "master": ("tiaro_lo_latch", ["sb", "s", "ckp", "ckn", "m", "mb", "nref", "pbias", "vdd", "vss"]),
+    "slave": ("tiaro_lo_latch", ["m", "mb", "ckn", "ckp", "s", "sb", "nref", "pbias", "vdd", "vss"]),
+    "restore_i": ("tiaro_lo_restore", ["m", "mb", "d_ip", "d_in", "nref", "vdd", "vss"]),
+    "restore_q": ("tiaro_lo_restore", ["s", "sb", "d_qp", "d_qn", "nref", "vdd", "vss"]),
+    "bias": ("tiaro_lo_bias", ["ckp", "ckn", "nref", "pref", "pbias", "vdd", "vss"]),
+}
+DIVIDER_LABELS = {"m": "metal3", "mb": "metal3", "s": "metal3", "sb": "metal3", "pref": "metal3", "nref": "metal2",
+                  "pbias": "metal2"}
+CLOCK_NETS = ["ckp", "ckn"]
+
+
 @pytest.fixture(scope="module")
 def divider_views(driver_views, kit, root):
     output, _ = driver_views
@@ -379,29 +409,65 @@ def divider_views(driver_views, kit, root):
     return output, divider(kit, design), input_stage(kit, design), design
 
 
-def test_divider_netlist_is_two_latches_with_restores_and_bias(divider_views, kit):
-    output, block, _, design = divider_views
-    name, ports, devices = parse_subcircuit((output / f"{block.name}.spice").read_text())
-    assert name == "tiaro_lo_divider"
-    assert ports == block.ports == DIVIDER_PORTS
-    assert len(devices) == 36
-    models = [model for _, model, _ in devices.values()]
-    assert (models.count(kit.nmos), models.count(kit.pmos)) == (23, 13)
-    for device in block.devices:
-        nets, model, sizes = devices[device.name]
-        assert nets == [device.nets[terminal] for terminal in device.terminals()]
-        assert model == device.model
-        assert micro(sizes["w"]) == pytest.approx(device.w, rel=1e-4)
-        assert micro(sizes["l"]) == pytest.approx(device.l, rel=1e-4)
-        assert int(sizes["ng"]) == device.fingers
-    inner = {"m", "mb", "s", "sb", "t_m", "h_m", "t_s", "h_s", "vb"}
-    assert block.nets() == set(DIVIDER_PORTS) | inner
+@pytest.fixture(scope="module")
+def divider_nets(divider_views, kit):
+    """The divider's GDS with Metal1 to Metal5 joined into nets, each named by its pin or label."""
+    output, block, _, _ = divider_views
+    layout, cell = read_cell(output / f"{block.name}.gds", block.name)
+    extractor, layers = extracted(layout, cell, kit, highest="metal5")
+    names = {}
+    for port, layer, box in pin_shapes(layout, cell, kit):
+        names[extractor.probe_net(layers[layer], box.center()).cluster_id] = port
+    for layer in ("metal2", "metal3"):
+        for text in label_texts(layout, cell, kit, layer):
+            names[extractor.probe_net(layers[layer], kdb.Point(text.x, text.y)).cluster_id] = text.string
+    return layout, cell, extractor, layers, names
 
-    # each latch's data pair takes the other latch's outputs, clocked in turn
-    gates = {name: nets[1] for name, (nets, _, _) in devices.items()}
-    assert [gates[name] for name in ("nd_m", "nd_mb", "nd_s", "nd_sb")] == ["s", "sb", "mb", "m"]
-    assert [gates[name] for name in ("nck_m", "nckb_m", "nck_s", "nckb_s")] == ["ckp", "ckn", "ckn", "ckp"]
-    assert devices["nd_m"][2]["w"] == f"{design.data_um:g}u"
+
+def label_texts(layout, cell, kit, layer):
+    shapes = cell.shapes(layout.layer(kit.layers[layer][0], kit.label_datatype))
+    return [shape.text for shape in shapes.each() if shape.is_text()]
+
+
+def parse_netlist(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
+    """Each subcircuit's ports and its element lines, split into fields."""
+    found, current = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or line.startswith("*"):
+            continue
+        if fields[0] == ".subckt":
+            current = fields[1]
+            found[current] = (fields[2:], [])
+        elif fields[0] == ".ends":
+            current = None
+        else:
+            found[current][1].append(fields)
+    return found
+
+
+def top_shapes(cell, layout, kit, layer) -> list[kdb.Box]:
+    return [shape.box for shape in cell.shapes(layout.layer(*kit.layers[layer])).each() if shape.is_box()]
+
+
+def test_divider_netlist_is_five_instances(divider_views, kit):
+    output, block, _, design = divider_views
+    netlist = parse_netlist((output / f"{block.name}.spice").read_text())
+    assert set(netlist) == {"tiaro_lo_divider"} | set(DIVIDER_CELLS)
+    ports, lines = netlist["tiaro_lo_divider"]
+    assert ports == block.ports == DIVIDER_PORTS
+    assert {fields[0]: (fields[-1], fields[1:-1]) for fields in lines} == {
+        f"X{name}": item for name, item in DIVIDER_INSTANCES.items()}
+    assert block.nets() == set(DIVIDER_PORTS) | {"m", "mb", "s", "sb", "nref", "pref", "pbias"}
+    for name, cell_ports in DIVIDER_CELLS.items():
+        assert netlist[name][0] == cell_ports
+    latch = {fields[0][1:]: fields[1:5] for fields in netlist["tiaro_lo_latch"][1]}
+    assert latch["nck"] == ["t", "ck", "tail", "vss"] and latch["nckb"] == ["h", "ckb", "tail", "vss"]
+    assert latch["nd"][1] == "db" and latch["ndb"][1] == "d"
+    fingers = {fields[0][1:]: dict(field.split("=") for field in fields if "=" in field)
+               for fields in netlist["tiaro_lo_latch"][1]}
+    assert fingers["nd"]["w"] == f"{design.data_um:g}u"
+    assert int(fingers["nck"]["ng"]) == design.latch_fingers
 
 
 def test_input_netlist_is_two_coupling_capacitors(divider_views, kit):
@@ -424,13 +490,13 @@ def test_lo_cell_pins_every_port_on_its_side(divider_views, kit, cell, left):
     output = divider_views[0]
     block = divider_views[1] if cell == "tiaro_lo_divider" else divider_views[2]
     layout, drawn = read_cell(output / f"{cell}.gds", cell)
-    boundary = layer_region(layout, drawn, kit, "boundary")
+    boundary = kdb.Region(drawn.shapes(layout.layer(*kit.layers["boundary"])))
     assert boundary.count() == 1
     assert boundary.bbox() == drawn.bbox()
     outline = boundary.bbox()
-    pins = pin_boxes(layout, drawn, kit)
-    assert set(pins) == set(block.ports)
-    for port, box in pins.items():
+    pins = pin_shapes(layout, drawn, kit)
+    assert {port for port, _, _ in pins} == set(block.ports)
+    for port, _, box in pins:
         assert outline.contains(box.p1) and outline.contains(box.p2)
         if port in ("vdd", "vss"):
             assert (box.left, box.right) == (outline.left, outline.right)
@@ -442,30 +508,96 @@ def test_lo_cell_pins_every_port_on_its_side(divider_views, kit, cell, left):
     assert re.findall(r"^  PIN (\S+)", text, re.M) == block.ports
 
 
-def test_divider_labels_each_latch_output_on_its_track(divider_views, kit):
+def test_divider_draws_each_sub_cell_once_with_every_finger(divider_views, kit):
     output, block, _, _ = divider_views
     layout, cell = read_cell(output / f"{block.name}.gds", block.name)
-    number = kit.layers["metal3"][0]
-    texts = [shape.text for shape in cell.shapes(layout.layer(number, kit.label_datatype)).each() if shape.is_text()]
-    assert sorted(text.string for text in texts) == sorted(LATCH_OUTPUTS) == ["m", "mb", "s", "sb"]
-    extractor, layers = extracted(layout, cell, kit)
-    labelled = {text.string: extractor.probe_net(layers["metal3"], kdb.Point(text.x, text.y)) for text in texts}
-    assert all(net is not None for net in labelled.values())
-    pinned = {port: extractor.probe_net(layers[name], box.center())
-              for port, box in pin_boxes(layout, cell, kit).items()
-              for name in ("metal1", "metal3") if extractor.probe_net(layers[name], box.center()) is not None}
-    clusters = [net.cluster_id for net in list(labelled.values()) + list(pinned.values())]
-    assert len(set(clusters)) == len(clusters) == 4 + len(block.ports)
-    assert connected_nets(layout, cell, kit) == len(block.nets())
-
-
-def test_divider_cell_draws_every_finger_below_metal4(divider_views, kit):
-    output, block, _, _ = divider_views
-    layout, cell = read_cell(output / f"{block.name}.gds", block.name)
+    assert {item.name for item in layout.each_cell()} == {block.name} | set(DIVIDER_CELLS)
+    placed = sorted(instance.cell.name for instance in cell.each_inst())
+    assert placed == sorted(name for name, _ in DIVIDER_INSTANCES.values())
+    for instance in block.instances:
+        sub = layout.cell(instance.block.name)
+        channels = (layer_region(layout, sub, kit, "gatpoly") & layer_region(layout, sub, kit, "activ")).merged()
+        assert channels.count() == sum(device.fingers for device in instance.block.devices)
+        for name in ("metal4", "metal5", "topmetal1"):
+            assert layer_region(layout, sub, kit, name).is_empty()
     channels = (layer_region(layout, cell, kit, "gatpoly") & layer_region(layout, cell, kit, "activ")).merged()
-    assert channels.count() == sum(device.fingers for device in block.devices) == 61
+    assert channels.count() == sum(device.fingers for instance in block.instances for device in instance.block.devices)
+    # Metal4 and up stay free for the capacitors over the divider
     for name in ("metal4", "metal5", "topmetal1"):
         assert layer_region(layout, cell, kit, name).is_empty()
+
+
+def test_divider_labels_sit_on_their_nets(divider_nets, kit):
+    layout, cell, _, _, names = divider_nets
+    found = {text.string: name for name in kit.metals for text in label_texts(layout, cell, kit, name)}
+    assert found == DIVIDER_LABELS
+    assert sorted(names.values()) == sorted(list(DIVIDER_LABELS) + DIVIDER_PORTS)
+
+
+def test_divider_instances_land_on_their_nets(divider_nets, kit):
+    layout, cell, extractor, layers, names = divider_nets
+    found = []
+    for instance in cell.each_inst():
+        nets = {}
+        for port, layer, box in pin_shapes(layout, instance.cell, kit):
+            net = extractor.probe_net(layers[layer], box.transformed(instance.trans).center())
+            nets[port] = names.get(net.cluster_id, "unnamed")
+        found.append((instance.cell.name, [nets[port] for port in DIVIDER_CELLS[instance.cell.name]]))
+    assert sorted(found) == sorted(DIVIDER_INSTANCES.values())
+
+
+def divider_wires(layout, cell, kit, extractor, layers, names) -> dict[str, list[tuple[str, kdb.Box]]]:
+    """The top cell's own metal boxes by net."""
+    wires = {}
+    for layer in kit.metals[:5]:
+        for box in top_shapes(cell, layout, kit, layer):
+            net = extractor.probe_net(layers[layer], box.center())
+            wires.setdefault(names.get(net.cluster_id, "unnamed"), []).append((layer, box))
+    return wires
+
+
+def alongside(first: kdb.Box, second: kdb.Box, reach: int) -> bool:
+    """Whether two boxes run the same way, overlap along it and lie within reach across it."""
+    if (first.width() >= first.height()) != (second.width() >= second.height()):
+        return False
+    if first.width() >= first.height():
+        along = min(first.right, second.right) - max(first.left, second.left)
+        across = max(first.bottom, second.bottom) - min(first.top, second.top)
+    else:
+        along = min(first.top, second.top) - max(first.bottom, second.bottom)
+        across = max(first.left, second.left) - min(first.right, second.right)
+    return along > 0 and across < reach
+
+
+def test_divider_latch_outputs_never_run_alongside_a_clock(divider_nets, kit):
+    wires = divider_wires(*divider_nets[:2], kit, *divider_nets[2:])
+    assert all(wires[net] for net in LATCH_OUTPUTS + CLOCK_NETS)
+    assert {layer for net in LATCH_OUTPUTS for layer, box in wires[net] if max(box.width(), box.height()) > 5000} \
+        == {"metal2", "metal3"}
+    near = [(output, clock, layer, other)
+            for output in LATCH_OUTPUTS for layer, box in wires[output]
+            for clock in CLOCK_NETS for other, shape in wires[clock] if alongside(box, shape, 1000)]
+    assert near == []
+
+
+def test_divider_clocks_and_latch_outputs_are_even(divider_nets, kit):
+    wires = divider_wires(*divider_nets[:2], kit, *divider_nets[2:])
+
+    def length(net):
+        return sum(max(box.width(), box.height()) for layer, box in wires[net] if layer != "metal1")
+
+    assert length("ckp") == pytest.approx(length("ckn"), rel=0.03)
+    outputs = [length(net) for net in LATCH_OUTPUTS]
+    assert max(outputs) <= 1.1 * min(outputs)
+
+
+def test_divider_refuses_devices_of_its_own(kit, root):
+    design = sizing.load(root / "designs/sg13g2.toml").divider
+    block = divider(kit, design)
+    extra = Block(block.name, block.ports, [Device("n1", kit.nmos, 1.0, 0.13, 1,
+                                                   {"d": "m", "g": "ckp", "s": "vss", "b": "vss"})], block.instances)
+    with pytest.raises(ValueError, match="no devices"):
+        divider_layout.draw(kit, extra)
 
 
 def test_input_cell_brings_each_plate_to_its_pin(divider_views, kit):
@@ -503,3 +635,91 @@ def test_input_cell_refuses_other_devices(kit):
     ])
     with pytest.raises(ValueError, match="draws two capacitors and nothing else"):
         input_layout.draw(kit, block)
+
+
+# latch cell
+
+@pytest.fixture(scope="module")
+def latch_cell(kit, root):
+    design = sizing.load(root / "designs/sg13g2.toml").divider
+    block = lo.latch(kit, design)
+    return block, latch_layout.draw(kit, block)
+
+
+def test_latch_devices_mirror_about_the_axis(latch_cell):
+    _, canvas = latch_cell
+    width = canvas.bbox().width()
+    for name in ("activ", "gatpoly", "cont", "nwell", "psd"):
+        region = kdb.Region(canvas.cell.begin_shapes_rec(canvas.index(name))).merged()
+        assert not region.is_empty()
+        mirrored = region.transformed(kdb.Trans(kdb.Trans.M90, width, 0)).merged()
+        assert (region ^ mirrored).is_empty(), name
+
+
+def test_latch_pins_on_their_edges(latch_cell):
+    block, canvas = latch_cell
+    outline = canvas.bbox()
+    found = {}
+    for net, layer, box in canvas.pins:
+        found.setdefault(net, []).append(box)
+        assert layer == "metal1"
+    assert set(found) == set(block.ports)
+    for net in ("q", "db", "ck"):
+        assert [box.left for box in found[net]] == [outline.left]
+    for net in ("qb", "d", "ckb"):
+        assert [box.right for box in found[net]] == [outline.right]
+    for net in ("nbias", "pbias"):
+        assert sorted((box.left, box.right) for box in found[net])[0][0] == outline.left
+        assert sorted((box.left, box.right) for box in found[net])[-1][1] == outline.right
+    for net in ("vdd", "vss"):
+        assert [(box.left, box.right) for box in found[net]] == [(outline.left, outline.right)]
+
+
+def test_latch_outputs_have_their_own_nets(latch_cell, kit):
+    block, canvas = latch_cell
+    extractor, layers = extracted(canvas.layout, canvas.cell, kit, highest="metal2")
+    nets = {}
+    for net, layer, box in canvas.pins:
+        nets.setdefault(net, set()).add(extractor.probe_net(layers[layer], box.center()).cluster_id)
+    assert all(len(ids) == 1 for ids in nets.values())
+    ids = [next(iter(ids)) for ids in nets.values()]
+    assert len(set(ids)) == len(block.ports)
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda block: Block(block.name, block.ports[:-1], block.devices), "ports"),
+    (lambda block: Block(block.name, block.ports, [device if device.name != "ndb" else
+                                                   Device("ndb", device.model, 2 * device.w, device.l, device.fingers,
+                                                          device.nets) for device in block.devices]), "differ in size"),
+    (lambda block: Block(block.name, block.ports, [device if device.name != "pl" else
+                                                   Device("pl", device.model, device.w, 0.135, device.fingers,
+                                                          device.nets) for device in block.devices]), "differ in size|10 nm"),
+    (lambda block: Block(block.name, block.ports, block.devices[1:]), "devices"),
+])
+def test_latch_refuses_what_it_cannot_mirror(latch_cell, kit, edit, says):
+    block, _ = latch_cell
+    with pytest.raises(ValueError, match=says):
+        latch_layout.draw(kit, edit(block))
+
+
+def test_divider_with_a_larger_restore_still_lands_every_instance(kit, root):
+    design = sizing.load(root / "designs/sg13g2.toml").divider
+    larger = dataclasses.replace(design, converter_units=24, converter_um=1.5, converter_pmos_um=3.0,
+                                 buffer_nmos_um=1.6, buffer_pmos_um=1.5)
+    canvas = divider_layout.draw(kit, divider(kit, larger))
+    layout, cell = canvas.layout, canvas.cell
+    extractor, layers = extracted(layout, cell, kit, highest="metal5")
+    names = {}
+    for port, layer, box in canvas.pins:
+        names.setdefault(extractor.probe_net(layers[layer], box.center()).cluster_id, set()).add(port)
+    assert all(len(ports) == 1 for ports in names.values()), names
+    found = []
+    for instance in cell.each_inst():
+        nets = {}
+        for port, layer, box in pin_shapes(layout, instance.cell, kit):
+            net = extractor.probe_net(layers[layer], box.transformed(instance.trans).center())
+            nets[port] = net.cluster_id
+        found.append((instance.cell.name, nets))
+    supplies = {next(iter(ports)): key for key, ports in names.items() if ports & {"vdd", "vss"}}
+    for name, nets in found:
+        assert nets["vdd"] == supplies["vdd"] and nets["vss"] == supplies["vss"], name

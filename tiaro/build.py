@@ -5,15 +5,11 @@ from pathlib import Path
 
 from tiaro import kits, lo, sizing
 from tiaro.mixer import switch_core
-from tiaro.views import cell_layout, input_layout, lef, mixer_layout, spice
+from tiaro.views import cell_layout, divider_layout, input_layout, lef, mixer_layout, spice
 
 # the drivers' inputs face the divider on the left, their outputs the mixer core on the right
 DRIVER_SIDES = {port: "left" if port.startswith("d_") else "right"
                 for port in lo.DRIVER_PORTS if port.startswith(("d_", "lo_"))}
-
-# the divider takes its clock from the input cell on the left and feeds the drivers on the right
-DIVIDER_SIDES = {port: "left" if port.startswith("ck") else "right"
-                 for port in lo.DIVIDER_PORTS if port.startswith(("ck", "d_"))}
 
 
 def blocks(kit, design):
@@ -22,8 +18,7 @@ def blocks(kit, design):
     if design.drivers is not None:
         found.append((lo.drivers(kit, design.drivers), partial(cell_layout.draw, sides=DRIVER_SIDES)))
     if design.divider is not None:
-        divider = partial(cell_layout.draw, sides=DIVIDER_SIDES, labels=lo.LATCH_OUTPUTS)
-        found.append((lo.divider(kit, design.divider), divider))
+        found.append((lo.divider(kit, design.divider), divider_layout.draw))
         found.append((lo.input_stage(kit, design.divider), input_layout.draw))
     return found
 

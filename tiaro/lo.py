@@ -1,4 +1,4 @@
-from tiaro.circuit import Block, Device
+from tiaro.circuit import Block, Device, Instance
 from tiaro.sizing import DividerSizing, DriverSizing
 
 DRIVER_PORTS = ["d_ip", "d_in", "d_qp", "d_qn", "lo_ip", "lo_in", "lo_qp", "lo_qn", "vdd", "vss"]
@@ -27,27 +27,17 @@ def drivers(kit, sizing: DriverSizing, name: str = "tiaro_lo_drivers") -> Block:
 
 DIVIDER_PORTS = ["ckp", "ckn", "d_ip", "d_in", "d_qp", "d_qn", "vdd", "vss"]
 INPUT_PORTS = ["lo2x_p", "lo2x_n", "ckp", "ckn"]
+LATCH_PORTS = ["d", "db", "ck", "ckb", "q", "qb", "nbias", "pbias", "vdd", "vss"]
 
 # master tracks while ckp is high and slave while ckn is high; the slave follows a quarter LO period later
 LATCHES = {
-    "m": {"d": "sb", "db": "s", "q": "m", "qb": "mb", "track": "ckp", "hold": "ckn"},
-    "s": {"d": "m", "db": "mb", "q": "s", "qb": "sb", "track": "ckn", "hold": "ckp"},
+    "m": {"d": "sb", "db": "s", "ck": "ckp", "ckb": "ckn", "q": "m", "qb": "mb"},
+    "s": {"d": "m", "db": "mb", "ck": "ckn", "ckb": "ckp", "q": "s", "qb": "sb"},
 }
+LATCH_NAMES = {"m": "master", "s": "slave"}
 LATCH_OUTPUTS = [nets[output] for nets in LATCHES.values() for output in ("q", "qb")]
-# each latch's outputs restored to full swing: d_ip follows m, d_qp follows s
-RESTORES = {"m": {"m": "d_in", "mb": "d_ip"}, "s": {"s": "d_qn", "sb": "d_qp"}}
-
-
-# left to right in the cell: clock devices and bias by the clock pins, the master's hold pair, the
-# four data pairs with the master's restoring inverters among them, the slave's hold pair and
-# restoring inverters, the keepers by the output pins. Of the orders compared, this one gave the
-# least extracted wiring on m, mb, s and sb with ckp and ckn loaded alike.
-DIVIDER_ORDER = [
-    "nckb_s", "nck_m", "nbias_p", "ndio", "pref", "nckb_m", "nbias_n", "nck_s",
-    "nh_mb", "nh_m", "nd_m", "pl_m", "nr_in", "pr_in", "nd_s", "pl_s",
-    "nd_sb", "pl_sb", "nr_ip", "pr_ip", "nd_mb", "pl_mb", "nh_s", "nh_sb",
-    "nr_qn", "pr_qn", "nr_qp", "pr_qp", "nk_in", "pk_in", "nk_ip", "pk_ip", "nk_qn", "pk_qn", "nk_qp", "pk_qp",
-]
+# the reference's gates, held at their zero-current levels by the start-up bench
+REFERENCE_GATES = {"nref": "vss", "pref": "vdd"}
 
 
 def _mos(kit, name, model, width, length, fingers, drain, gate, source):
@@ -55,60 +45,165 @@ def _mos(kit, name, model, width, length, fingers, drain, gate, source):
     return Device(name, model, width, length, fingers, {"d": drain, "g": gate, "s": source, "b": bulk})
 
 
-def _latch(kit, sizing: DividerSizing, tag: str) -> list[Device]:
-    """Current-mode latch with no tail: clock pair to vss, triode PMOS loads with their gates at vss."""
-    nets = LATCHES[tag]
-    n, p, length = kit.nmos, kit.pmos, sizing.length_um
-    track, hold = f"t_{tag}", f"h_{tag}"
+def _units(kit, sizing: DividerSizing, name: str, count: int, drain: str, gate: str = "nref") -> Device:
+    """count mirror units of the reference's NMOS diode in one device, one finger each."""
+    return _mos(kit, name, kit.nmos, count * sizing.unit_um, sizing.unit_length_um, count, drain, gate, "vss")
+
+
+def _replica_units(sizing: DividerSizing) -> int:
+    units, left = divmod(sizing.tail_units, sizing.latch_fingers)
+    if left or units < 1:
+        raise ValueError(f"tail_units = {sizing.tail_units} is no multiple of latch_fingers = {sizing.latch_fingers}")
+    return units
+
+
+def latch(kit, sizing: DividerSizing, name: str = "tiaro_lo_latch") -> Block:
+    """Current-mode latch: mirrored tail, clock pair, data pair, cross-coupled hold pair and PMOS loads
+    whose gates the replica loop sets."""
+    n, p, length, fingers = kit.nmos, kit.pmos, sizing.length_um, sizing.latch_fingers
+    devices = [
+        _mos(kit, "ntail", n, sizing.tail_units * sizing.unit_um, sizing.unit_length_um, sizing.tail_units,
+             "tail", "nbias", "vss"),
+        _mos(kit, "nck", n, sizing.clock_um, length, fingers, "t", "ck", "tail"),
+        _mos(kit, "nckb", n, sizing.clock_um, length, fingers, "h", "ckb", "tail"),
+        _mos(kit, "nd", n, sizing.data_um, length, fingers, "q", "db", "t"),
+        _mos(kit, "ndb", n, sizing.data_um, length, fingers, "qb", "d", "t"),
+        _mos(kit, "nh", n, sizing.hold_um, length, sizing.hold_fingers, "q", "qb", "h"),
+        _mos(kit, "nhb", n, sizing.hold_um, length, sizing.hold_fingers, "qb", "q", "h"),
+        _mos(kit, "pl", p, sizing.load_um, sizing.load_length_um, fingers, "q", "pbias", "vdd"),
+        _mos(kit, "plb", p, sizing.load_um, sizing.load_length_um, fingers, "qb", "pbias", "vdd"),
+    ]
+    return Block(name, list(LATCH_PORTS), devices)
+
+
+def reference(kit, sizing: DividerSizing) -> list[Device]:
+    """PMOS beta multiplier whose resistor is a PMOS in triode like the latch loads, and its start-up
+    device: a PMOS that feeds the NMOS diode while the sense PMOS sees no current.
+
+    The resistor's gate is on vss. With it on the load gate line the reference and the load loop have a
+    second operating point at a third of the current, in which the latches do not divide."""
+    n, p, length = kit.nmos, kit.pmos, sizing.reference_length_um
+    ratio = sizing.reference_ratio
     return [
-        _mos(kit, f"nck_{tag}", n, sizing.clock_um, length, sizing.clock_fingers, track, nets["track"], "vss"),
-        _mos(kit, f"nd_{tag}b", n, sizing.data_um, length, sizing.data_fingers, nets["qb"], nets["d"], track),
-        _mos(kit, f"pl_{tag}b", p, sizing.load_um, sizing.load_length_um, 1, nets["qb"], "vss", "vdd"),
-        _mos(kit, f"nd_{tag}", n, sizing.data_um, length, sizing.data_fingers, nets["q"], nets["db"], track),
-        _mos(kit, f"pl_{tag}", p, sizing.load_um, sizing.load_length_um, 1, nets["q"], "vss", "vdd"),
-        _mos(kit, f"nh_{tag}b", n, sizing.hold_um, length, sizing.hold_fingers, nets["qb"], nets["q"], hold),
-        _mos(kit, f"nh_{tag}", n, sizing.hold_um, length, sizing.hold_fingers, nets["q"], nets["qb"], hold),
-        _mos(kit, f"nckb_{tag}", n, sizing.clock_um, length, sizing.clock_fingers, hold, nets["hold"], "vss"),
+        _mos(kit, "nref_d", n, sizing.unit_um, sizing.unit_length_um, 1, "nref", "nref", "vss"),
+        _mos(kit, "nref_m", n, sizing.unit_um, sizing.unit_length_um, 1, "pref", "nref", "vss"),
+        _mos(kit, "pref_d", p, sizing.reference_pmos_um, length, 1, "pref", "pref", "vdd"),
+        _mos(kit, "pref_k", p, ratio * sizing.reference_pmos_um, length, ratio, "nref", "pref", "rref"),
+        _mos(kit, "pres", p, sizing.reference_resistor_um, sizing.reference_resistor_length_um, 1, "rref", "vss", "vdd"),
+        _mos(kit, "psense", p, sizing.reference_pmos_um, length, 1, "sref", "pref", "vdd"),
+        _mos(kit, "npull", n, sizing.startup_pulldown_um, sizing.startup_pulldown_length_um, 1, "sref", "vdd", "vss"),
+        _mos(kit, "pstart", p, sizing.startup_um, sizing.length_um, 1, "nref", "sref", "vdd"),
     ]
 
 
-def _restore(kit, sizing: DividerSizing, tag: str) -> list[Device]:
-    """An inverter on each latch output, the two held complementary by a weak cross-coupled pair."""
-    (first, first_out), (second, second_out) = RESTORES[tag].items()
+def bias(kit, sizing: DividerSizing) -> list[Device]:
+    """A replica of the conducting half of a latch at one finger, the clock lift on its data source node
+    and the loop that sets the load gates for a latch low level one PMOS diode below vdd.
+
+    The replica load is two fingers, so that it drops half the latch swing, and the loop compares it with
+    the midpoint of a PMOS divider across the swing diode: the amplifier's inputs then sit a quarter of the
+    swing higher, which keeps its NMOS pair and tail in saturation at slow process, -40 C and 1.08 V."""
+    n, p, length, fingers = kit.nmos, kit.pmos, sizing.length_um, sizing.latch_fingers
+    pmos = (sizing.reference_pmos_um, sizing.reference_length_um)
+    lift = sizing.lift_units
+    return [
+        # replica
+        _units(kit, sizing, "nrep_t", _replica_units(sizing), "rtail"),
+        _mos(kit, "nrep_c", n, sizing.clock_um / fingers, length, 1, "rsrc", "vdd", "rtail"),
+        _mos(kit, "nrep_d", n, sizing.data_um / fingers, length, 1, "rout", "vdd", "rsrc"),
+        _mos(kit, "prep_l", p, 2 * sizing.load_um / fingers, sizing.load_length_um, 2, "rout", "pbias", "vdd"),
+        # clock lift and the bias lines to the clock nodes
+        _mos(kit, "nlift", n, sizing.lift_um, length, 1, "vck", "vck", "rsrc"),
+        _mos(kit, "plift", p, lift * pmos[0], pmos[1], lift, "vck", "pref", "vdd"),
+        _units(kit, sizing, "nlift_s", lift, "rsrc"),
+        _mos(kit, "pck_p", p, sizing.bias_resistor_um, sizing.bias_resistor_length_um, 1, "ckp", "vss", "vck"),
+        _mos(kit, "nck_p", n, sizing.bias_resistor_um, sizing.bias_resistor_length_um, 1, "ckp", "vdd", "vck"),
+        _mos(kit, "pck_n", p, sizing.bias_resistor_um, sizing.bias_resistor_length_um, 1, "ckn", "vss", "vck"),
+        _mos(kit, "nck_n", n, sizing.bias_resistor_um, sizing.bias_resistor_length_um, 1, "ckn", "vdd", "vck"),
+        # while the reference is off the start-up sense pulls the clock bias line up, so that the coupling
+        # capacitors are charged when it starts and the lift diode only has to pull the line down
+        _mos(kit, "pck_start", p, sizing.startup_um, sizing.length_um, 1, "vck", "sref", "vdd"),
+        # load loop
+        _mos(kit, "pswing", p, sizing.swing_um, length, 1, "vsw", "vsw", "vdd"),
+        _units(kit, sizing, "nswing", 1, "vsw"),
+        _mos(kit, "pdiv_a", p, sizing.divider_um, sizing.divider_length_um, 1, "vref", "vss", "vdd"),
+        _mos(kit, "pdiv_b", p, sizing.divider_um, sizing.divider_length_um, 1, "vsw", "vss", "vref"),
+        _units(kit, sizing, "nota_t", sizing.amplifier_units, "otail"),
+        _mos(kit, "nota_a", n, sizing.amplifier_um, length, 1, "omir", "vref", "otail"),
+        _mos(kit, "nota_b", n, sizing.amplifier_um, length, 1, "oout", "rout", "otail"),
+        _mos(kit, "pota_a", p, sizing.amplifier_pmos_um, length, 1, "omir", "omir", "vdd"),
+        _mos(kit, "pota_b", p, sizing.amplifier_pmos_um, length, 1, "oout", "omir", "vdd"),
+        _mos(kit, "ncap", n, sizing.loop_cap_um, sizing.loop_cap_length_um, 1, "vss", "oout", "vss"),
+        # a low-gain second stage into an NMOS in triode, so that the load gates can go below the
+        # amplifier's tail while the amplifier's output stays the loop's one slow node
+        _mos(kit, "pout", p, sizing.output_um, sizing.output_length_um, 1, "pbias", "oout", "vdd"),
+        _mos(kit, "nout", n, sizing.output_load_um, sizing.output_load_length_um, 1, "pbias", "vdd", "vss"),
+    ]
+
+
+RESTORE_PORTS = ["p", "n", "dp", "dn", "nbias", "vdd", "vss"]
+BIAS_PORTS = ["ckp", "ckn", "nref", "pref", "pbias", "vdd", "vss"]
+# each restore cell takes one latch's outputs: d_ip follows m and d_qp follows s
+RESTORES = {"i": {"p": "m", "n": "mb", "dp": "d_ip", "dn": "d_in"},
+            "q": {"p": "s", "n": "sb", "dp": "d_qp", "dn": "d_qn"}}
+
+
+def restore(kit, sizing: DividerSizing, name: str = "tiaro_lo_restore") -> Block:
+    """For each output a differential pair with a mirror load on a mirrored tail, then two inverters, so
+    that dp follows p and dn follows n. A weak cross-coupled inverter pair between the two buffered nodes
+    holds them complementary, which evens out the slower rise of the mirror side.
+
+    The four input devices come first, each with its load stacked over it, so that the inputs p and n,
+    which load the latch outputs, stay within the cell's first columns; the tails follow them."""
     n, p, length = kit.nmos, kit.pmos, sizing.length_um
+    sides = {"p": ("p", "n"), "n": ("n", "p")}
     devices = []
-    for source, output, other in ((first, first_out, second_out), (second, second_out, first_out)):
-        phase = output[2:]
+    for side, (plus, minus) in sides.items():
+        tail, diode, out = f"c{side}", f"a{side}", f"x{side}"
         devices += [
-            _mos(kit, f"nr_{phase}", n, sizing.restore_nmos_um, length, 1, output, source, "vss"),
-            _mos(kit, f"pr_{phase}", p, sizing.restore_pmos_um, length, 1, output, source, "vdd"),
-            _mos(kit, f"nk_{phase}", n, sizing.keeper_nmos_um, length, 1, output, other, "vss"),
-            _mos(kit, f"pk_{phase}", p, sizing.keeper_pmos_um, length, 1, output, other, "vdd"),
+            _mos(kit, f"ncv_a{side}", n, sizing.converter_um, length, 1, diode, plus, tail),
+            _mos(kit, f"pcv_a{side}", p, sizing.converter_pmos_um, length, 1, diode, diode, "vdd"),
+            _mos(kit, f"ncv_b{side}", n, sizing.converter_um, length, 1, out, minus, tail),
+            _mos(kit, f"pcv_b{side}", p, sizing.converter_pmos_um, length, 1, out, diode, "vdd"),
         ]
-    return devices
+    for side in sides:
+        devices.append(_units(kit, sizing, f"ncv_t{side}", sizing.converter_units, f"c{side}", "nbias"))
+    for side in sides:
+        out, buffered = f"x{side}", f"y{side}"
+        devices += [
+            _mos(kit, f"nbf{side}", n, sizing.buffer_nmos_um, length, 1, buffered, out, "vss"),
+            _mos(kit, f"pbf{side}", p, sizing.buffer_pmos_um, length, 1, buffered, out, "vdd"),
+            _mos(kit, f"nr{side}", n, sizing.restore_nmos_um, length, 1, f"d{side}", buffered, "vss"),
+            _mos(kit, f"pr{side}", p, sizing.restore_pmos_um, length, 1, f"d{side}", buffered, "vdd"),
+        ]
+    for side, other in (("p", "n"), ("n", "p")):
+        devices += [
+            _mos(kit, f"nk{side}", n, sizing.keeper_nmos_um, length, 1, f"y{side}", f"y{other}", "vss"),
+            _mos(kit, f"pk{side}", p, sizing.keeper_pmos_um, length, 1, f"y{side}", f"y{other}", "vdd"),
+        ]
+    return Block(name, list(RESTORE_PORTS), devices)
 
 
-def _bias(kit, sizing: DividerSizing) -> list[Device]:
-    """Clock bias: a PMOS reference into a diode that replicates the clock devices, fed to each
-    clock node through a long NMOS in triode."""
-    n, p, length = kit.nmos, kit.pmos, sizing.length_um
-    return [
-        _mos(kit, "pref", p, sizing.reference_um, sizing.reference_length_um, 1, "vb", "vss", "vdd"),
-        _mos(kit, "ndio", n, sizing.diode_um, length, sizing.diode_fingers, "vb", "vb", "vss"),
-        _mos(kit, "nbias_p", n, sizing.bias_resistor_um, sizing.bias_resistor_length_um, 1, "ckp", "vdd", "vb"),
-        _mos(kit, "nbias_n", n, sizing.bias_resistor_um, sizing.bias_resistor_length_um, 1, "ckn", "vdd", "vb"),
-    ]
+def bias_cell(kit, sizing: DividerSizing, name: str = "tiaro_lo_bias") -> Block:
+    """The reference with its start-up device, the replica, the clock lift and the load loop; the clock
+    bias resistors first, so that the clock nodes stay at the cell's edge."""
+    devices = reference(kit, sizing) + bias(kit, sizing)
+    clocks = [device for device in devices if "ckp" in device.nets.values() or "ckn" in device.nets.values()]
+    return Block(name, list(BIAS_PORTS), clocks + [device for device in devices if device not in clocks])
 
 
 def divider(kit, sizing: DividerSizing, name: str = "tiaro_lo_divider") -> Block:
-    """Divide-by-two of the coupled 2xLO clock into four restored phases, with its clock bias, its
-    devices in their layout order."""
-    devices = _bias(kit, sizing) + _latch(kit, sizing, "m") + _restore(kit, sizing, "m")
-    devices += _latch(kit, sizing, "s") + _restore(kit, sizing, "s")
-    found = {device.name: device for device in devices}
-    if sorted(found) != sorted(DIVIDER_ORDER):
-        raise ValueError(f"{name}: the layout order lists {sorted(DIVIDER_ORDER)}, not the devices {sorted(found)}")
-    return Block(name, list(DIVIDER_PORTS), [found[device] for device in DIVIDER_ORDER])
+    """Divide-by-two of the coupled 2xLO clock into four restored phases: two latches, a restore cell for
+    each, and the bias cell."""
+    latch_cell, restore_cell = latch(kit, sizing), restore(kit, sizing)
+    instances = [Instance(LATCH_NAMES[tag], latch_cell,
+                          {**nets, "nbias": "nref", "pbias": "pbias", "vdd": "vdd", "vss": "vss"})
+                 for tag, nets in LATCHES.items()]
+    instances += [Instance(f"restore_{pair}", restore_cell, {**nets, "nbias": "nref", "vdd": "vdd", "vss": "vss"})
+                  for pair, nets in RESTORES.items()]
+    instances.append(Instance("bias", bias_cell(kit, sizing),
+                              {port: port for port in BIAS_PORTS}))
+    return Block(name, list(DIVIDER_PORTS), [], instances)
 
 
 def input_stage(kit, sizing: DividerSizing, name: str = "tiaro_lo_input") -> Block:

@@ -60,14 +60,22 @@ TARGETS = {
 }
 
 
-# current-mode latch pair, its clock pairs driven through coupling capacitors and biased by a
-# diode replica; chosen by the divider study (python -m tiaro.studies.divider)
+# current-mode latch pair on mirrored tails, clocked through coupling capacitors lifted by a replica of
+# the latch stack; the sizes come from the divider study (python -m tiaro.studies.divider), the restore stage
+# at twice its first current, which made the extracted divider divide at tt (LO divider notes)
 DIVIDERS = {
-    "sg13g2": DividerSizing(length_um=0.13, clock_um=4.0, clock_fingers=4, data_um=3.0, data_fingers=3,
-                            hold_um=1.5, hold_fingers=2, load_um=1.0, load_length_um=0.13,
-                            restore_nmos_um=0.4, restore_pmos_um=1.2, keeper_nmos_um=0.15, keeper_pmos_um=0.3,
-                            reference_um=0.6, reference_length_um=2.0, diode_um=2.0, diode_fingers=2,
-                            bias_resistor_um=0.15, bias_resistor_length_um=0.3, coupling_side_um=8.16),
+    "sg13g2": DividerSizing(
+        length_um=0.13, latch_fingers=5, clock_um=2.0, data_um=2.0, hold_um=2.0, hold_fingers=2,
+        load_um=1.5, load_length_um=0.13, unit_um=1.0, unit_length_um=0.5, tail_units=20,
+        reference_pmos_um=1.0, reference_length_um=0.5, reference_ratio=8, reference_resistor_um=1.2,
+        reference_resistor_length_um=2.0, startup_um=0.3, startup_pulldown_um=0.15, startup_pulldown_length_um=10.0,
+        lift_um=0.3, lift_units=1, bias_resistor_um=0.15, bias_resistor_length_um=0.13, swing_um=4.0,
+        divider_um=0.15, divider_length_um=4.0,
+        amplifier_um=1.0, amplifier_pmos_um=1.0, amplifier_units=2, loop_cap_um=1.0, loop_cap_length_um=1.0,
+        output_um=1.0, output_length_um=0.5, output_load_um=0.15,
+        output_load_length_um=3.0, converter_um=1.0,
+        converter_pmos_um=2.0, converter_units=16, buffer_nmos_um=1.1, buffer_pmos_um=1.0, keeper_nmos_um=0.15,
+        keeper_pmos_um=0.3, restore_nmos_um=0.9, restore_pmos_um=0.8, coupling_side_um=8.16),
 }
 
 

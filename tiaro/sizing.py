@@ -30,24 +30,49 @@ class DriverSizing:
 @dataclass(frozen=True)
 class DividerSizing:
     length_um: float
+    latch_fingers: int
     clock_um: float
-    clock_fingers: int
     data_um: float
-    data_fingers: int
     hold_um: float
     hold_fingers: int
     load_um: float
     load_length_um: float
-    restore_nmos_um: float
-    restore_pmos_um: float
-    keeper_nmos_um: float
-    keeper_pmos_um: float
-    reference_um: float
+    unit_um: float
+    unit_length_um: float
+    tail_units: int
+    reference_pmos_um: float
     reference_length_um: float
-    diode_um: float
-    diode_fingers: int
+    reference_ratio: int
+    reference_resistor_um: float
+    reference_resistor_length_um: float
+    startup_um: float
+    startup_pulldown_um: float
+    startup_pulldown_length_um: float
+    lift_um: float
+    lift_units: int
     bias_resistor_um: float
     bias_resistor_length_um: float
+    swing_um: float
+    divider_um: float
+    divider_length_um: float
+    amplifier_um: float
+    amplifier_pmos_um: float
+    amplifier_units: int
+    loop_cap_um: float
+    loop_cap_length_um: float
+    output_um: float
+    output_length_um: float
+    output_load_um: float
+    output_load_length_um: float
+    converter_um: float
+    converter_pmos_um: float
+    converter_units: int
+    buffer_nmos_um: float
+    buffer_pmos_um: float
+    keeper_nmos_um: float
+    keeper_pmos_um: float
+    restore_nmos_um: float
+    restore_pmos_um: float
     coupling_side_um: float
 
 

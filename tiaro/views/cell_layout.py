@@ -178,12 +178,7 @@ def draw(kit, block: Block, sides: dict[str, str] | None = None, labels: Collect
         canvas.pin("metal3", route.net, start, route.y - pitches.wire // 2, start + pin_length,
                    route.y + pitches.wire // 2)
 
-    box = canvas.bbox()
-    canvas.box("boundary", box.left, box.bottom, box.right, box.top)
-    origin = kdb.Trans(-box.left, -box.bottom)
-    canvas.cell.transform(origin)
-    canvas.pins = [(net, layer, shape.transformed(origin)) for net, layer, shape in canvas.pins]
-    return canvas
+    return canvas.close()
 
 
 def _check(kit, block: Block) -> dict[str, str]:

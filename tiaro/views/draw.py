@@ -64,6 +64,15 @@ class Canvas:
     def bbox(self) -> kdb.Box:
         return self.cell.bbox()
 
+    def close(self) -> "Canvas":
+        """A boundary around everything drawn, and the origin moved to its lower left corner."""
+        box = self.bbox()
+        self.box("boundary", box.left, box.bottom, box.right, box.top)
+        origin = kdb.Trans(-box.left, -box.bottom)
+        self.cell.transform(origin)
+        self.pins = [(net, layer, shape.transformed(origin)) for net, layer, shape in self.pins]
+        return self
+
     def cut_rule(self, cut: str) -> CutRule:
         rule = self.kit.rule
         if cut == "cont":

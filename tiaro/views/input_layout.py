@@ -1,5 +1,3 @@
-import klayout.db as kdb
-
 from tiaro.circuit import Block
 from tiaro.views.draw import Canvas, capacitor
 
@@ -45,9 +43,4 @@ def draw(kit, block: Block) -> Canvas:
                 canvas.box("metal3", tab.left, island.bottom, right, island.top)
                 canvas.pin("metal3", net, right - PIN_LENGTH, island.bottom, right, island.top)
 
-    box = canvas.bbox()
-    canvas.box("boundary", box.left, box.bottom, box.right, box.top)
-    origin = kdb.Trans(-box.left, -box.bottom)
-    canvas.cell.transform(origin)
-    canvas.pins = [(net, layer, shape.transformed(origin)) for net, layer, shape in canvas.pins]
-    return canvas
+    return canvas.close()
