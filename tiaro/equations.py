@@ -5,7 +5,7 @@ from typing import Protocol
 import numpy as np
 
 from tiaro.devices import CornerDevices
-from tiaro.sizing import MixerSizing
+from tiaro.sizing import DividerSizing, MixerSizing
 
 PHASES = 4
 
@@ -286,3 +286,38 @@ def lo_power(devices: CornerDevices, sizing: MixerSizing, driver: Driver, wire_p
     }
     parts["total"] = sum(parts.values())
     return parts
+
+
+# the divider's reference
+
+REFERENCE_SLOPE_VGS = (0.6, 0.9)
+
+
+def pmos_beta(devices: CornerDevices, width: float, length: float, fingers: int = 1) -> float:
+    """mu Cox W / L of a PMOS in A/V^2, from the slope of its on-conductance between the two gate voltages
+    of REFERENCE_SLOPE_VGS, where the square law's conductance is beta (Vgs - Vt)."""
+    low, high = REFERENCE_SLOPE_VGS
+    conductance = [1 / devices.pmos.resistance(width, length, fingers, vgs) for vgs in (low, high)]
+    return (conductance[1] - conductance[0]) / (high - low)
+
+
+def triode_resistance(devices: CornerDevices, width: float, length: float, vgs: float) -> float:
+    """A one-finger PMOS in deep triode; past the characterised lengths it is scaled with length from the
+    longest one, as a channel resistance is."""
+    longest = float(devices.pmos.lengths[-1])
+    if length <= longest:
+        return devices.pmos.resistance(width, length, 1, vgs)
+    return devices.pmos.resistance(width, longest, 1, vgs) * length / longest
+
+
+def reference_current(devices: CornerDevices, sizing: DividerSizing) -> float:
+    """Current of the beta multiplier, I = 2 (1 - 1/sqrt(K))^2 / (beta R^2), with beta that of the diode
+    PMOS, K the ratio of the source-degenerated PMOS to it and R the resistor PMOS at its gate voltage,
+    vdd, in A."""
+    beta = pmos_beta(devices, sizing.reference_pmos_um, sizing.reference_length_um)
+    resistance = triode_resistance(devices, sizing.reference_resistor_um, sizing.reference_resistor_length_um,
+                                   devices.vdd)
+    ratio = sizing.reference_ratio
+    if beta <= 0 or ratio <= 1:
+        raise EquationError(f"reference: beta {beta:g} A/V^2 and ratio {ratio:g} give no current")
+    return 2 * (1 - 1 / math.sqrt(ratio)) ** 2 / (beta * resistance**2)

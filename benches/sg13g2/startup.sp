@@ -1,4 +1,4 @@
-tiaro LO chain start-up, latch outputs held equal through the supply ramp and then released
+tiaro LO chain start-up, reference held off and latch outputs held equal through the supply ramp, then released
 
 .param f_lo = 2440meg
 .param period = {1/f_lo}
@@ -27,10 +27,12 @@ xdrivers d_ip d_in d_qp d_qn lo_ip lo_in lo_qp lo_qn vdd 0 tiaro_lo_drivers
 xcore rf lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn 0 tiaro_mixer_core
 rrf rf 0 {r_source}
 
-* each latch's outputs shorted until release
+* each latch's outputs shorted and the reference's gates held at zero current until release
 vhold hold 0 pwl(0 1 {release} 1 {release + 3*step} 0)
 smaster xdivider.m xdivider.mb hold 0 short
 sslave xdivider.s xdivider.sb hold 0 short
+snref xdivider.nref 0 hold 0 short
+spref xdivider.pref vdd hold 0 short
 .model short sw vt=0.5 vh=0 ron=10 roff=1e12
 
 .options klu
