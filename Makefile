@@ -39,7 +39,7 @@ proofs: $(VENV)/.installed
 study: $(VENV)/.installed
 	$(PY) -m tiaro.studies.baseband_load
 
-divider-study: $(VENV)/.installed
+divider-study: views
 	$(PY) -m tiaro.studies.divider
 
 clean:

@@ -2,9 +2,13 @@ import argparse
 import hashlib
 import json
 import math
+import os
 import re
+import shutil
+import subprocess
 import sys
 import time
+import tomllib
 from dataclasses import asdict, dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
@@ -14,17 +18,33 @@ import numpy as np
 from tiaro import kits, lo, measure, ngspice, sizing
 from tiaro.circuit import Block, Device, Instance
 from tiaro.kits.kit import Corner
-from tiaro.views import spice
+from tiaro.mixer import switch_core
+from tiaro.views import cell_layout, spice
 
 ROOT = Path(__file__).resolve().parents[2]
-DESIGN = ROOT / "designs" / "sg13g2.toml"
-CORE = ROOT / "build" / "signoff" / "mixer_sg13g2" / "netlists" / "tiaro_mixer_core.spice"
-DEFAULT_OUTPUT = Path("build/divider_study")
+KIT = "sg13g2"
+DESIGN = ROOT / "designs" / f"{KIT}.toml"
+VIEWS = ROOT / "build" / KIT
+EXTRACTED = ROOT / "build" / "extracted"
+LIMITS = ROOT / "signoff" / f"mixer_{KIT}.limits.toml"
+POWER_FILE = ROOT / "designs" / f"{KIT}_divider_power.toml"
+DEFAULT_OUTPUT = ROOT / "build" / "divider_study"
+CONFIG_NAME = "divider_study.toml"
+
 SUPPLY_DATA_NAME = "supply.dat"
+LATCH_DATA_NAME = "latch.dat"
+REGENERATION_DATA_NAME = "regeneration.dat"
 INSTANCE = "xdivider"
-PORTS = ["lo2x_p", "lo2x_n", "d_ip", "d_in", "d_qp", "d_qn", "vdd", "vss"]
 SIDES = ("p", "n")
-SPLIT = ("vdd_bias", "vdd_latch", "vdd_restore")
+NOMINAL_2XLO = 4880e6
+
+CANDIDATES = ("tail", "notail")
+DIVIDER_CELLS = {"tail": "tiaro_lo_divider", "notail": "tiaro_lo_divider_notail"}
+DESIGN_CELLS = {
+    "input": ("tiaro_lo_input", lo.INPUT_PORTS),
+    "drivers": ("tiaro_lo_drivers", lo.DRIVER_PORTS),
+    "core": ("tiaro_mixer_core", ["rf", "lo_ip", "lo_in", "lo_qp", "lo_qn", "bb_ip", "bb_in", "bb_qp", "bb_qn", "vss"]),
+}
 
 CONDITIONS = {
     "tt": Corner("tt", "tt", 1.2, 27, "typ"),
@@ -39,6 +59,18 @@ POWER_CORNERS = {
     "ss_1v2": Corner("ss_1v2", "ss", 1.2, 85, "wcs"),
     "ff_1v2": Corner("ff_1v2", "ff", 1.2, -40, "bcs"),
 }
+REGENERATION_CONDITIONS = ("ff_cold", "fast_hot")
+
+# supply sources and the nets they feed
+DRIVER_SUPPLY = "vsupply"
+DIVIDER_SUPPLY = "v_vdd_divider"
+SPLIT_SUPPLIES = {"tiaro_lo_bias": "vdd_bias", "tiaro_lo_latch": "vdd_latch", "tiaro_lo_restore": "vdd_restore"}
+SPLIT_CORES = ("extracted", "schematic", "none")
+
+LATCH_IC = {"m": "0", "mb": "{vdd}", "s": "{vdd}", "sb": "0"}
+LATCH_NETS = ("m", "mb", "s", "sb")
+LATCH_COLUMNS = ("time", "v(ckp)", "v(ckn)", f"v({INSTANCE}.m)", f"v({INSTANCE}.mb)")
+REGENERATION_COLUMNS = ("time", f"v({INSTANCE}.m)", f"v({INSTANCE}.mb)")
 
 # a message of measure.startup that says the divider does not divide, as against a broken run
 _NO_DIVISION = re.compile(r"LO phases (never settle in order|run in order for only).*", re.S)
@@ -50,262 +82,370 @@ class StudyError(RuntimeError):
 
 @dataclass(frozen=True)
 class Bench:
-    f_lo: float = 2440e6
+    f_lo: float = NOMINAL_2XLO / 2
     clock_peak: float = 0.4
     source_ohm: float = 50.0
-    steps_per_cycle: int = 100
+    steps_per_cycle: int = 60
     ramp_cycles: int = 4
-    startup_cycles: int = 300
-    steady_cycles: int = 100
+    release_cycles: int = 100
+    startup_cycles: int = 160
+    settle_cycles: int = 4
+    steady_cycles: int = 60
     window_cycles: int = 20
+    regeneration_cycles: int = 10
+    start_difference_v: float = 0.01
+    hold_offset_v: float = 0.4
+    step_ratio: float = 1.025
+    sweep_limit: int = 40
 
     def __post_init__(self):
-        if self.ramp_cycles + 2 * self.window_cycles > min(self.startup_cycles, self.steady_cycles):
-            raise StudyError("every run must hold the ramp and two windows")
+        if self.settle_cycles + 2 * self.window_cycles > self.steady_cycles:
+            raise StudyError("a steady run must hold the settling and two windows")
+        if self.release_cycles + self.window_cycles > self.startup_cycles:
+            raise StudyError("a start-up run must hold the release and a window")
+        if self.ramp_cycles > self.release_cycles:
+            raise StudyError("the supply ramp must end before release")
+        if not 1 < self.step_ratio <= measure.MAX_STEP:
+            raise StudyError(f"a sweep step must lie above 1 and at most {measure.MAX_STEP}")
 
     @property
     def period(self) -> float:
         return 1 / self.f_lo
 
-    @property
-    def step(self) -> float:
-        return self.period / self.steps_per_cycle
+
+# the divider without a tail as the study of commit a641720 chose it, before the redesign
+NOTAIL_SIZING = {
+    "length_um": 0.13, "clock_um": 4.0, "clock_fingers": 4, "data_um": 3.0, "data_fingers": 3,
+    "hold_um": 1.5, "hold_fingers": 2, "load_um": 1.0, "load_length_um": 0.13,
+    "restore_nmos_um": 0.4, "restore_pmos_um": 1.2, "keeper_nmos_um": 0.15, "keeper_pmos_um": 0.3,
+    "reference_um": 0.6, "reference_length_um": 2.0, "diode_um": 2.0, "diode_fingers": 2,
+    "bias_resistor_um": 0.15, "bias_resistor_length_um": 0.3,
+}
+NOTAIL_LATCHES = {
+    "m": {"d": "sb", "db": "s", "q": "m", "qb": "mb", "track": "ckp", "hold": "ckn"},
+    "s": {"d": "m", "db": "mb", "q": "s", "qb": "sb", "track": "ckn", "hold": "ckp"},
+}
+NOTAIL_RESTORES = {"m": {"m": "d_in", "mb": "d_ip"}, "s": {"s": "d_qn", "sb": "d_qp"}}
+NOTAIL_ORDER = [
+    "nckb_s", "nck_m", "nbias_p", "ndio", "pref", "nckb_m", "nbias_n", "nck_s",
+    "nh_mb", "nh_m", "nd_m", "pl_m", "nr_in", "pr_in", "nd_s", "pl_s",
+    "nd_sb", "pl_sb", "nr_ip", "pr_ip", "nd_mb", "pl_mb", "nh_s", "nh_sb",
+    "nr_qn", "pr_qn", "nr_qp", "pr_qp", "nk_in", "pk_in", "nk_ip", "pk_ip", "nk_qn", "pk_qn", "nk_qp", "pk_qp",
+]
+NOTAIL_SIDES = {port: "left" if port.startswith("ck") else "right"
+                for port in lo.DIVIDER_PORTS if port.startswith(("ck", "d_"))}
 
 
-@dataclass
-class Candidate:
-    name: str
-    blocks: list[Block]
-    ic: dict[str, str] = field(default_factory=dict)
-
-    @property
-    def top(self) -> Block:
-        return self.blocks[-1]
-
-
-def _mos(kit, name, model, width, drain, gate, source, length=None, fingers=1):
+def _mos(kit, name, model, width, length, fingers, drain, gate, source):
     bulk = "vss" if model == kit.nmos else "vdd"
-    return Device(name, model, width, length or kit.min_length_um, fingers,
-                  {"d": drain, "g": gate, "s": source, "b": bulk})
+    return Device(name, model, width, length, fingers, {"d": drain, "g": gate, "s": source, "b": bulk})
 
 
-def _inverter(kit, name, source, output, nmos_um, pmos_um):
-    return [_mos(kit, f"n{name}", kit.nmos, nmos_um, output, source, "vss"),
-            _mos(kit, f"p{name}", kit.pmos, pmos_um, output, source, "vdd")]
-
-
-def _restore(kit, pairs, restore_um, keeper_um):
-    """An inverter on each latch output, each pair held complementary by a cross-coupled keeper."""
-    devices = []
-    for (source, output), (_, other) in zip(pairs, pairs[1:] + pairs[:1]):
-        devices += _inverter(kit, f"r_{output}", source, output, *restore_um)
-        devices += _inverter(kit, f"k_{output}", other, output, *keeper_um)
-    return devices
-
-
-def static(kit) -> Candidate:
-    """Transmission-gate master-slave latches behind two inverters on the 2xLO."""
-    n, p = kit.nmos, kit.pmos
-
-    def gate(name, a, b, enable, enable_bar, nmos_um, pmos_um):
-        return [_mos(kit, f"n{name}", n, nmos_um, a, enable, b), _mos(kit, f"p{name}", p, pmos_um, a, enable_bar, b)]
-
-    devices = _inverter(kit, "in_p", "lo2x_p", "ckb", 2, 4) + _inverter(kit, "in_n", "lo2x_n", "ck", 2, 4)
-    # the master follows d_qn while ckb is high, the slave d_ip while ck is high
-    for tag, data, output, output_bar, enable, enable_bar in (("m", "d_qn", "d_ip", "d_in", "ckb", "ck"),
-                                                             ("s", "d_ip", "d_qp", "d_qn", "ck", "ckb")):
-        held = f"x_{tag}"
-        devices += gate(f"pass_{tag}", data, held, enable, enable_bar, 1, 2)
-        devices += _inverter(kit, f"forward_{tag}", held, output_bar, 2, 4)
-        devices += _inverter(kit, f"back_{tag}", output_bar, output, 1, 2)
-        devices += gate(f"hold_{tag}", output, held, enable_bar, enable, 0.3, 0.6)
-    block = Block("divider_static", list(PORTS), devices)
-    ic = {"d_ip": "0", "d_in": "{vdd}", "d_qp": "{vdd}", "d_qn": "0",
-          f"{INSTANCE}.x_m": "0", f"{INSTANCE}.x_s": "{vdd}"}
-    return Candidate("static", [block], ic)
-
-
-def _cml_latches(kit, clocks, clock_um, data_um, hold_um, load_um):
-    """Current-mode latches with no tail, triode PMOS loads with their gates on vss."""
-    n, p = kit.nmos, kit.pmos
-    nets = {"m": ("sb", "s", "m", "mb"), "s": ("m", "mb", "s", "sb")}
-    devices = []
-    for tag, (data, data_bar, output, output_bar) in nets.items():
-        track, hold = clocks[tag]
-        devices += [
-            _mos(kit, f"nck_{tag}", n, clock_um, f"t_{tag}", track, "vss"),
-            _mos(kit, f"nd_{tag}b", n, data_um, output_bar, data, f"t_{tag}"),
-            _mos(kit, f"nd_{tag}", n, data_um, output, data_bar, f"t_{tag}"),
-            _mos(kit, f"nckb_{tag}", n, clock_um, f"h_{tag}", hold, "vss"),
-            _mos(kit, f"nh_{tag}b", n, hold_um, output_bar, output, f"h_{tag}"),
-            _mos(kit, f"nh_{tag}", n, hold_um, output, output_bar, f"h_{tag}"),
-            _mos(kit, f"pl_{tag}b", p, load_um, output_bar, "vss", "vdd"),
-            _mos(kit, f"pl_{tag}", p, load_um, output, "vss", "vdd"),
-        ]
-    return devices
-
-
-LATCH_IC = {"m": "0", "mb": "{vdd}", "s": "{vdd}", "sb": "0"}
-
-
-def cml_direct(kit) -> Candidate:
-    """The current-mode latch pair with its clock pairs on the 2xLO pins, and level-shift inverters."""
-    clocks = {"m": ("lo2x_p", "lo2x_n"), "s": ("lo2x_n", "lo2x_p")}
-    devices = _cml_latches(kit, clocks, clock_um=4, data_um=3, hold_um=1.5, load_um=1)
-    for source, output in (("m", "d_in"), ("mb", "d_ip"), ("s", "d_qn"), ("sb", "d_qp")):
-        devices += _inverter(kit, f"shift_{output}", source, output, 0.3, 1.2)
-    block = Block("divider_cml_direct", list(PORTS), devices)
-    return Candidate("cml_direct", [block], {f"{INSTANCE}.{net}": value for net, value in LATCH_IC.items()})
-
-
-def _group(device: Device) -> str:
-    """Supply of a device of tiaro.lo.divider in the split run."""
-    kind = device.name.split("_")[0]
-    for supply, kinds in (("vdd_bias", {"pref", "ndio", "nbias"}),
-                          ("vdd_latch", {"nck", "nckb", "nd", "nh", "pl"}),
-                          ("vdd_restore", {"nr", "pr", "nk", "pk"})):
-        if kind in kinds:
-            return supply
-    raise StudyError(f"divider device {device.name} belongs to no supply of the split")
-
-
-def _split(block: Block) -> Block:
-    devices = []
-    for device in block.devices:
-        supply = _group(device)
-        nets = {terminal: supply if net == "vdd" else net for terminal, net in device.nets.items()}
-        devices.append(Device(device.name, device.model, device.w, device.l, device.fingers, nets))
-    ports = [port for port in block.ports if port not in ("vdd", "vss")] + list(SPLIT) + ["vss"]
-    return Block(f"{block.name}_split", ports, devices)
-
-
-def cml_coupled(kit, design: sizing.Sizing, split: bool = False) -> Candidate:
-    """The drawn design, tiaro.lo.input_stage and tiaro.lo.divider from designs/sg13g2.toml."""
-    entry = lo.input_stage(kit, design.divider)
-    divider = lo.divider(kit, design.divider)
-    ports = list(PORTS)
-    if split:
-        divider = _split(divider)
-        ports = [port for port in PORTS if port not in ("vdd", "vss")] + list(SPLIT) + ["vss"]
-    top = Block("divider_cml_coupled" + ("_split" if split else ""), ports, instances=[
-        Instance("input", entry, {port: port for port in entry.ports}),
-        Instance("divider", divider, {port: port for port in divider.ports}),
-    ])
-    ic = {f"{INSTANCE}.xdivider.{net}": value for net, value in LATCH_IC.items()}
-    return Candidate("cml_coupled", [entry, divider, top], ic)
-
-
-def clocked_cmos(kit) -> Candidate:
-    """Differential clocked-CMOS latches on coupled clocks, NMOS clock gates biased high and PMOS low."""
-    n, p = kit.nmos, kit.pmos
-    devices = []
-
-    # coupling capacitors
-    for clock, side in (("cn", 6), ("cp", 9)):
-        for phase in SIDES:
-            devices.append(Device(f"c_{clock}{phase}", kit.capacitor, side, side, 1,
-                                  {"plus": f"{clock}{phase}", "minus": f"lo2x_{phase}"}))
-
-    # clock bias
-    devices += [
-        _mos(kit, "pbias_1", p, 0.3, "x1", "x1", "vdd"),
-        _mos(kit, "pbias_2", p, 0.3, "bp", "bp", "x1"),
-        _mos(kit, "nbias_sink", n, 0.15, "bp", "vdd", "vss", length=20),
-        _mos(kit, "nbias_1", n, 0.3, "y1", "y1", "vss"),
-        _mos(kit, "nbias_2", n, 0.3, "bn", "bn", "y1"),
-        _mos(kit, "pbias_source", p, 0.15, "bn", "vss", "vdd", length=20),
+def notail_divider(kit, name: str = DIVIDER_CELLS["notail"]) -> Block:
+    """Current-mode latches with no tail on the coupled clocks, triode loads with their gates on vss,
+    an inverter on each latch output with weak keepers, and a diode clock bias, in one flat cell."""
+    size = NOTAIL_SIZING
+    n, p, length = kit.nmos, kit.pmos, size["length_um"]
+    devices = [
+        _mos(kit, "pref", p, size["reference_um"], size["reference_length_um"], 1, "vb", "vss", "vdd"),
+        _mos(kit, "ndio", n, size["diode_um"], length, size["diode_fingers"], "vb", "vb", "vss"),
+        _mos(kit, "nbias_p", n, size["bias_resistor_um"], size["bias_resistor_length_um"], 1, "ckp", "vdd", "vb"),
+        _mos(kit, "nbias_n", n, size["bias_resistor_um"], size["bias_resistor_length_um"], 1, "ckn", "vdd", "vb"),
     ]
-    for phase in SIDES:
-        devices += [_mos(kit, f"pseudo_n{phase}", p, 0.15, f"cn{phase}", "vss", "bn", length=1),
-                    _mos(kit, f"pseudo_p{phase}", n, 0.15, f"cp{phase}", "vdd", "bp", length=1)]
-
-    def clocked(tag, source, output, nclock, pclock, nmos_um, pmos_um):
-        return [
-            _mos(kit, f"n{tag}", n, nmos_um, output, source, f"n{tag}"),
-            _mos(kit, f"nc{tag}", n, nmos_um, f"n{tag}", nclock, "vss"),
-            _mos(kit, f"p{tag}", p, pmos_um, output, source, f"p{tag}"),
-            _mos(kit, f"pc{tag}", p, pmos_um, f"p{tag}", pclock, "vdd"),
+    for tag, nets in NOTAIL_LATCHES.items():
+        track, hold = f"t_{tag}", f"h_{tag}"
+        clock = (size["clock_um"], length, size["clock_fingers"])
+        data = (size["data_um"], length, size["data_fingers"])
+        keep = (size["hold_um"], length, size["hold_fingers"])
+        load = (size["load_um"], size["load_length_um"], 1)
+        devices += [
+            _mos(kit, f"nck_{tag}", n, *clock, track, nets["track"], "vss"),
+            _mos(kit, f"nd_{tag}b", n, *data, nets["qb"], nets["d"], track),
+            _mos(kit, f"pl_{tag}b", p, *load, nets["qb"], "vss", "vdd"),
+            _mos(kit, f"nd_{tag}", n, *data, nets["q"], nets["db"], track),
+            _mos(kit, f"pl_{tag}", p, *load, nets["q"], "vss", "vdd"),
+            _mos(kit, f"nh_{tag}b", n, *keep, nets["qb"], nets["q"], hold),
+            _mos(kit, f"nh_{tag}", n, *keep, nets["q"], nets["qb"], hold),
+            _mos(kit, f"nckb_{tag}", n, *clock, hold, nets["hold"], "vss"),
         ]
-
-    # latches, the master tracking while lo2x_p is high
-    latches = {"m": ("sb", "s", "m", "mb", ("cnp", "cpn"), ("cnn", "cpp")),
-               "s": ("m", "mb", "s", "sb", ("cnn", "cpp"), ("cnp", "cpn"))}
-    for tag, (data, data_bar, output, output_bar, track, hold) in latches.items():
-        devices += clocked(f"t1_{tag}", data, output_bar, *track, 1, 2)
-        devices += clocked(f"t2_{tag}", data_bar, output, *track, 1, 2)
-        devices += clocked(f"h1_{tag}", output, output_bar, *hold, 0.2, 0.4)
-        devices += clocked(f"h2_{tag}", output_bar, output, *hold, 0.2, 0.4)
-
-    # restore inverters
-    devices += _restore(kit, [("m", "d_in"), ("mb", "d_ip")], (0.3, 0.6), (0.15, 0.2))
-    devices += _restore(kit, [("s", "d_qn"), ("sb", "d_qp")], (0.3, 0.6), (0.15, 0.2))
-    block = Block("divider_clocked_cmos", list(PORTS), devices)
-    return Candidate("clocked_cmos", [block], {f"{INSTANCE}.{net}": value for net, value in LATCH_IC.items()})
+        (first, first_out), (second, second_out) = NOTAIL_RESTORES[tag].items()
+        for source, output, other in ((first, first_out, second_out), (second, second_out, first_out)):
+            phase = output[2:]
+            devices += [
+                _mos(kit, f"nr_{phase}", n, size["restore_nmos_um"], length, 1, output, source, "vss"),
+                _mos(kit, f"pr_{phase}", p, size["restore_pmos_um"], length, 1, output, source, "vdd"),
+                _mos(kit, f"nk_{phase}", n, size["keeper_nmos_um"], length, 1, output, other, "vss"),
+                _mos(kit, f"pk_{phase}", p, size["keeper_pmos_um"], length, 1, output, other, "vdd"),
+            ]
+    found = {device.name: device for device in devices}
+    if sorted(found) != sorted(NOTAIL_ORDER):
+        raise StudyError(f"{name}: the layout order does not list the devices {sorted(found)}")
+    return Block(name, list(lo.DIVIDER_PORTS), [found[device] for device in NOTAIL_ORDER])
 
 
-def candidates(kit, design: sizing.Sizing) -> list[Candidate]:
-    return [static(kit), cml_direct(kit), cml_coupled(kit, design), clocked_cmos(kit)]
+def split_divider(block: Block) -> Block:
+    """The hierarchical divider with each instance's vdd on the supply of its group."""
+    if block.devices:
+        raise StudyError(f"{block.name} has devices outside its instances, which no split supply feeds")
+    instances = []
+    for instance in block.instances:
+        supply = SPLIT_SUPPLIES.get(instance.block.name)
+        if supply is None:
+            raise StudyError(f"{block.name}: instance {instance.name} of {instance.block.name} belongs to no "
+                             f"supply of the split")
+        nets = {port: supply if net == "vdd" else net for port, net in instance.nets.items()}
+        instances.append(Instance(instance.name, instance.block, nets))
+    supplies = list(dict.fromkeys(SPLIT_SUPPLIES.values()))
+    ports = [port for port in block.ports if port not in ("vdd", "vss")] + supplies + ["vss"]
+    split = Block(f"{block.name}_split", ports, [], instances)
+    if "vdd" in split.nets():
+        raise StudyError(f"{split.name} still holds vdd")
+    return split
+
+
+# extraction
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    layout: Path
+    schematic: Path
+    ports: tuple[str, ...]
+
+
+def _toml_value(value) -> str:
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise StudyError(f"cannot write {value!r} into a configuration")
+    return repr(value)
+
+
+def _relative(path: Path) -> str:
+    return os.path.relpath(Path(path).resolve(), ROOT)
+
+
+def extraction_config(cells: list[Cell], limits: Path = LIMITS) -> str:
+    """An analog configuration with the corners of the limits file and one cell for each to extract."""
+    try:
+        corners = tomllib.loads(Path(limits).read_text()).get("corner", [])
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"{limits}: {error}") from None
+    if len(corners) != 3:
+        raise StudyError(f"{limits}: expected three corners, found {len(corners)}")
+    lines = ['kind = "analog"', 'kit = "ihp-sg13g2"', ""]
+    for corner in corners:
+        lines += ["[[corner]]", *(f"{key} = {_toml_value(value)}" for key, value in corner.items()), ""]
+    for cell in cells:
+        lines += [
+            "[[cell]]",
+            f"name = {_toml_value(cell.name)}",
+            f"layout = {_toml_value(_relative(cell.layout))}",
+            f"schematic = {_toml_value(_relative(cell.schematic))}",
+            f"ports = {_toml_value(' '.join(cell.ports))}",
+            'parasitics = "rc"',
+            "",
+        ]
+    return "\n".join(lines)
+
+
+def extract(cells: list[Cell], output: Path) -> dict[str, Path]:
+    """Run signoff extract on every cell and copy each netlist into output/extracted."""
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        raise StudyError("signoff is not on PATH; the study extracts its cells with signoff extract")
+    for cell in cells:
+        for path in (cell.layout, cell.schematic):
+            if not Path(path).exists():
+                raise StudyError(f"{cell.name}: {path} is missing")
+    output.mkdir(parents=True, exist_ok=True)
+    config = output / CONFIG_NAME
+    config.write_text(extraction_config(cells))
+    started = time.time()
+    command = [signoff, "extract", _relative(config), *(cell.name for cell in cells)]
+    completed = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    log = completed.stdout.decode("utf-8", "replace")
+    (output / "extract.log").write_text(log)
+    if completed.returncode != 0:
+        tail = "\n".join(log.strip().splitlines()[-15:])
+        raise StudyError(f"signoff extract failed with {completed.returncode} ({output / 'extract.log'}):\n{tail}")
+
+    found = {}
+    folder = output / "extracted"
+    folder.mkdir(exist_ok=True)
+    for cell in cells:
+        netlist = EXTRACTED / f"{cell.name}.spice"
+        if not netlist.exists() or netlist.stat().st_mtime < started - 1:
+            raise StudyError(f"signoff extract wrote no {netlist}")
+        copy = folder / netlist.name
+        shutil.copyfile(netlist, copy)
+        found[cell.name] = copy
+    return found
+
+
+def netlist_nodes(path: Path, subcircuit: str) -> set[str]:
+    """Every node name inside one subcircuit of a netlist, ports included."""
+    nodes, inside = set(), False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == subcircuit:
+            nodes.update(words[2:])
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xmrc":
+            nodes.update(word for word in words[1:] if "=" not in word)
+    if not nodes:
+        raise StudyError(f"{path} holds no subcircuit {subcircuit}")
+    return nodes
+
+
+def _same_netlist(path: Path, text: str) -> bool:
+    def body(lines):
+        return [line.rstrip() for line in lines.splitlines() if line.strip() and not line.startswith("*")]
+
+    return Path(path).exists() and body(Path(path).read_text()) == body(text)
+
+
+# decks
+
+@dataclass(frozen=True)
+class Parts:
+    """Netlist files of a deck, the divider's subcircuit and the nets that a testbench reaches in it."""
+    divider: Path
+    divider_cell: str
+    input: Path
+    drivers: Path
+    core: Path | None
+    reference: bool
 
 
 def _number(value: float) -> str:
     return f"{value:.12g}"
 
 
-def deck(candidate: Candidate, drivers: Block, kit, bench: Bench, kind: str) -> str:
-    """A run from a supply ramp (kind "ramp") or at a steady supply from the latches' .ic ("steady")."""
-    if kind not in ("ramp", "steady"):
+def supply_node(source: str) -> str:
+    if source == DRIVER_SUPPLY:
+        return "vdd"
+    if not source.startswith("v_"):
+        raise StudyError(f"supply source {source} names no net")
+    return source[2:]
+
+
+def supply_columns(sources: list[str]) -> tuple[str, ...]:
+    return ("time", *(f"v({supply_node(source)})" for source in sources), *(f"i({source})" for source in sources),
+            *(f"v(lo2x_{side})" for side in SIDES), *(f"i(vck_{side})" for side in SIDES))
+
+
+def deck(parts: Parts, bench: Bench, kind: str, title: str, f_lo: float | None = None,
+         steps_per_cycle: int | None = None, sources: tuple[str, ...] = (DRIVER_SUPPLY, DIVIDER_SUPPLY),
+         clocks: tuple[float, float] | None = None, ic: dict[str, float] | None = None) -> str:
+    """One run of the divider, the drivers and the core.
+
+    kind "steady" runs at a constant supply from the latches' .ic, "startup" from a supply ramp with the
+    latch outputs (and the reference gates, where there are any) held until release, and "regeneration"
+    with DC sources on the clock nodes in place of the input cell, from the .ic given.
+    """
+    if kind not in ("steady", "startup", "regeneration"):
         raise StudyError(f"unknown run kind {kind!r}")
-    ramp = kind == "ramp"
-    cycles = bench.startup_cycles if ramp else bench.steady_cycles
-    top = candidate.top
-    supplies = [port for port in top.ports if port.startswith("vdd_")]
+    f_lo = f_lo or bench.f_lo
+    steps_per_cycle = steps_per_cycle or bench.steps_per_cycle
+    period = 1 / f_lo
+    step = period / steps_per_cycle
+    cycles = {"steady": bench.steady_cycles, "startup": bench.startup_cycles,
+              "regeneration": bench.regeneration_cycles}[kind]
+    release = (bench.release_cycles if kind == "startup" else bench.settle_cycles) * period
+    ramp = bench.ramp_cycles * period
+    divider_ports = ports_of(parts.divider, parts.divider_cell)
+    includes = [parts.divider, parts.drivers] + ([parts.input] if kind != "regeneration" else [])
+    includes += [parts.core] if parts.core is not None else []
+
     lines = [
-        f"divider study, {candidate.name}, {kind} run",
-        f".include '{CORE}'",
-        f".param period={_number(bench.period)} step={_number(bench.step)}",
-        f".csparam f_lo = {_number(bench.f_lo)}",
+        f"divider study, {title}, {kind} run",
+        *(f".include '{Path(path).resolve()}'" for path in includes),
+        f".param period={_number(period)} step={_number(step)}",
+        f".csparam f_lo = {_number(f_lo)}",
         ".csparam lo_high = {vdd}",
-        f".csparam release = {_number(bench.ramp_cycles * bench.period)}",
+        f".csparam release = {_number(release)}",
         f".csparam lo_cycles = {cycles}",
         f".csparam window_cycles = {bench.window_cycles}",
         "",
-        "* supply",
-        f"vsupply vdd 0 pwl(0 0 {_number(bench.ramp_cycles * bench.period)} {{vdd}})" if ramp
-        else "vsupply vdd 0 {vdd}",
-        *(f"v_{supply} {supply} 0 {{vdd}}" for supply in supplies),
-        "",
-        "* 2xLO",
-        f"vck_p lo2x_p 0 sin({{vdd/2}} {_number(bench.clock_peak)} {_number(2 * bench.f_lo)})",
-        f"vck_n lo2x_n 0 sin({{vdd/2}} {_number(-bench.clock_peak)} {_number(2 * bench.f_lo)})",
-        "",
-        "* divider, drivers and the extracted mixer core",
-        *(spice.subcircuit(block, kit).rstrip("\n") for block in candidate.blocks),
-        spice.subcircuit(drivers, kit).rstrip("\n"),
-        f"{INSTANCE} {' '.join('0' if port == 'vss' else port for port in top.ports)} {top.name}",
-        "xdrivers d_ip d_in d_qp d_qn lo_ip lo_in lo_qp lo_qn vdd 0 tiaro_lo_drivers",
-        "xcore rf lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn 0 tiaro_mixer_core",
-        f"rrf rf 0 {_number(bench.source_ohm)}",
+        "* supplies",
+        *(f"{source} {supply_node(source)} 0 " + (f"pwl(0 0 {_number(ramp)} {{vdd}})" if kind == "startup"
+                                                  else "{vdd}") for source in sources),
         "",
     ]
-    if not ramp:
-        lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in candidate.ic.items()))
-    currents = " ".join(f"i({source})" for source in ["vsupply", *(f"v_{supply}" for supply in supplies)])
-    # a 1 Tohm shunt on every node lets the static divider's .ic operating point converge at slow_cold
+    if kind == "regeneration":
+        if clocks is None:
+            raise StudyError("a regeneration run needs the clock levels")
+        lines += ["* clocks held, the master holding",
+                  f"vckp ckp 0 {_number(clocks[0])}", f"vckn ckn 0 {_number(clocks[1])}", ""]
+    else:
+        lines += [
+            "* 2xLO",
+            f"vck_p lo2x_p 0 sin({{vdd/2}} {_number(bench.clock_peak)} {_number(2 * f_lo)})",
+            f"vck_n lo2x_n 0 sin({{vdd/2}} {_number(-bench.clock_peak)} {_number(2 * f_lo)})",
+            "xinput lo2x_p lo2x_n ckp ckn tiaro_lo_input",
+            "",
+        ]
+    divider_supplies = [supply_node(source) for source in sources if source != DRIVER_SUPPLY]
+    nets = []
+    for port in divider_ports:
+        if port == "vss":
+            nets.append("0")
+        elif port.startswith("vdd"):
+            nets.append(port if port in divider_supplies else "vdd_divider")
+        else:
+            nets.append(port)
     lines += [
-        ".options klu rshunt=1e12",
-        f".tran {{step}} {_number(cycles * bench.period)} 0 {{step}}",
+        "* divider, drivers and core",
+        f"{INSTANCE} {' '.join(nets)} {parts.divider_cell}",
+        "xdrivers d_ip d_in d_qp d_qn lo_ip lo_in lo_qp lo_qn vdd 0 tiaro_lo_drivers",
+    ]
+    if parts.core is not None:
+        lines += ["xcore rf lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn 0 tiaro_mixer_core",
+                  f"rrf rf 0 {_number(bench.source_ohm)}"]
+    lines.append("")
+
+    if kind == "startup":
+        held = "vdd_divider" if "vdd_divider" in nets else divider_supplies[0]
+        lines += [
+            "* latch outputs shorted" + (" and the reference's gates held at zero current" if parts.reference else "")
+            + " until release",
+            f"vhold hold 0 pwl(0 1 {{{_number(release)}}} 1 {{{_number(release)} + 3*step}} 0)",
+            f"smaster {INSTANCE}.m {INSTANCE}.mb hold 0 short",
+            f"sslave {INSTANCE}.s {INSTANCE}.sb hold 0 short",
+        ]
+        if parts.reference:
+            lines += [f"snref {INSTANCE}.nref 0 hold 0 short", f"spref {INSTANCE}.pref {held} hold 0 short"]
+        lines += [".model short sw vt=0.5 vh=0 ron=10 roff=1e12", ""]
+    else:
+        values = ic if ic is not None else LATCH_IC
+        lines.append(".ic " + " ".join(f"v({INSTANCE}.{net})={value if isinstance(value, str) else _number(value)}"
+                                       for net, value in values.items()))
+
+    phases = f"wrdata {measure.STARTUP_DATA_NAME} {' '.join(f'v({phase})' for phase in measure.LO_PHASES)}"
+    records = {"steady": [phases,
+                          f"wrdata {SUPPLY_DATA_NAME} {' '.join(supply_columns(list(sources))[1:])}",
+                          f"wrdata {LATCH_DATA_NAME} {' '.join(LATCH_COLUMNS[1:])}"],
+               "startup": [phases],
+               "regeneration": [f"wrdata {REGENERATION_DATA_NAME} {' '.join(REGENERATION_COLUMNS[1:])}"]}[kind]
+    lines += [
+        ".options klu",
+        f".tran {{step}} {_number(cycles * period)} 0 {{step}}",
         ".control",
         "run",
         "linearize",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=15",
-        f"wrdata {measure.STARTUP_DATA_NAME} {' '.join(f'v({phase})' for phase in measure.LO_PHASES)}",
-    ]
-    if not ramp:
-        lines.append(f"wrdata {SUPPLY_DATA_NAME} v(vdd) {currents} v(lo2x_p) v(lo2x_n) i(vck_p) i(vck_n)")
-    lines += [
-        *(f"echo {name} = $&{name}" for name in ("f_lo", "lo_high", "release", "lo_cycles", "window_cycles")),
+        *records,
+        # echo rounds to six digits, too few for the sweep's frequencies, and print keeps them all
+        "print f_lo",
+        *(f"echo {name} = $&{name}" for name in ("lo_high", "release", "lo_cycles", "window_cycles")),
         "quit",
         ".endc",
         ".end",
@@ -313,10 +453,15 @@ def deck(candidate: Candidate, drivers: Block, kit, bench: Bench, kind: str) -> 
     return "\n".join(lines) + "\n"
 
 
-def supply_columns(sources: list[str]) -> tuple[str, ...]:
-    return ("time", "v(vdd)", *(f"i({source})" for source in sources),
-            *(f"v(lo2x_{side})" for side in SIDES), *(f"i(vck_{side})" for side in SIDES))
+def ports_of(path: Path, subcircuit: str) -> list[str]:
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == subcircuit:
+            return words[2:]
+    raise StudyError(f"{path} holds no subcircuit {subcircuit}")
 
+
+# readers
 
 def read_supply(path: str | Path, sources: list[str]) -> dict[str, np.ndarray]:
     try:
@@ -348,8 +493,8 @@ def last_cycles(time: np.ndarray, f_lo: float, cycles: int, path, skip: int = 0)
 
 
 def supply_power(table: dict[str, np.ndarray], source: str, window: slice) -> float:
-    """Mean power that an ngspice voltage source delivers into the circuit at v(vdd)."""
-    return float(np.mean(-table[f"i({source})"][window] * table["v(vdd)"][window]))
+    """Mean power that an ngspice voltage source delivers into the circuit at its net."""
+    return float(np.mean(-table[f"i({source})"][window] * table[f"v({supply_node(source)})"][window]))
 
 
 def input_admittance(table: dict[str, np.ndarray], side: str, frequency: float, window: slice, path) -> complex:
@@ -383,14 +528,29 @@ class Supply:
     gin_us: dict[str, float]
 
 
-def count_rises(folder: Path, bench: Bench, high: float) -> dict[str, int]:
+@dataclass
+class Latch:
+    clock_bias_v: float
+    common_v: float
+    swing_v: float
+
+
+@dataclass
+class Regeneration:
+    regenerates: bool
+    seconds: float = math.nan
+    reason: str = ""
+    swing_v: float = math.nan
+
+
+def count_rises(folder: Path, f_lo: float, window_cycles: int, high: float) -> dict[str, int]:
     """Rises of each LO phase through high/2 over the last window of the run."""
     path = Path(folder) / measure.STARTUP_DATA_NAME
     try:
         table = measure.read_window(path, measure.STARTUP_COLUMNS)
     except measure.LogError as error:
         raise StudyError(str(error)) from None
-    window = last_cycles(table["time"], bench.f_lo, bench.window_cycles, path)
+    window = last_cycles(table["time"], f_lo, window_cycles, path)
     rises = {}
     for phase in measure.LO_PHASES:
         above = table[f"v({phase})"][window.start:window.stop + 1] >= high / 2
@@ -398,17 +558,19 @@ def count_rises(folder: Path, bench: Bench, high: float) -> dict[str, int]:
     return rises
 
 
-def read_phases(folder: Path, bench: Bench, high: float) -> Phases:
+def read_phases(folder: Path, bench: Bench, high: float, f_lo: float | None = None) -> Phases:
+    f_lo = f_lo or bench.f_lo
     try:
         found = measure.startup(folder)
     except measure.LogError as error:
         match = _NO_DIVISION.search(str(error))
         if match is None:
             raise StudyError(str(error)) from None
-        return Phases(divides=False, reason=match.group(0), rises=count_rises(folder, bench, high))
+        return Phases(divides=False, reason=match.group(0),
+                      rises=count_rises(folder, f_lo, bench.window_cycles, high))
     return Phases(divides=True, cycles=found.cycles, error_deg=found.quadrature_error_deg,
                   duty_min=found.duty_min, duty_max=found.duty_max, swing_min_v=found.swing_min_v,
-                  rises=count_rises(folder, bench, high))
+                  rises=count_rises(folder, f_lo, bench.window_cycles, high))
 
 
 def read_steady(folder: Path, bench: Bench, sources: list[str]) -> Supply:
@@ -430,71 +592,468 @@ def read_steady(folder: Path, bench: Bench, sources: list[str]) -> Supply:
     return Supply(power_mw=power, drift=(total - earlier) / total, cin_ff=cin, gin_us=gin)
 
 
+def read_latch(folder: Path, bench: Bench) -> Latch:
+    """Clock bias as the mean of ckp and ckn, and the master's common level and largest output
+    difference, over the last window of a steady run."""
+    path = Path(folder) / LATCH_DATA_NAME
+    try:
+        table = measure.read_window(path, LATCH_COLUMNS)
+    except measure.LogError as error:
+        raise StudyError(str(error)) from None
+    window = last_cycles(table["time"], bench.f_lo, bench.window_cycles, path)
+    true, complement = table[f"v({INSTANCE}.m)"][window], table[f"v({INSTANCE}.mb)"][window]
+    bias = float(np.mean(table["v(ckp)"][window] + table["v(ckn)"][window]) / 2)
+    return Latch(clock_bias_v=bias, common_v=float(np.mean(true + complement) / 2),
+                 swing_v=float(np.max(np.abs(true - complement))))
+
+
+def read_regeneration(path: str | Path, swing: float | None = None) -> Regeneration:
+    """Whether the master's output difference grows from its start to 90 % of the latch swing, keeping
+    its sign, and the time it takes from the start of the run.
+
+    With no swing given, the reference is the largest difference that the run itself reaches.
+    """
+    path = Path(path)
+    try:
+        table = measure.read_window(path, REGENERATION_COLUMNS)
+    except measure.LogError as error:
+        raise StudyError(str(error)) from None
+    time_s = table["time"]
+    if np.any(np.diff(time_s) <= 0):
+        raise StudyError(f"{path}: time does not rise")
+    difference = table[f"v({INSTANCE}.m)"] - table[f"v({INSTANCE}.mb)"]
+    start = float(difference[0])
+    if start == 0:
+        raise StudyError(f"{path}: the outputs start equal")
+    along = difference * math.copysign(1, start)
+    end = float(along[-1])
+    if -end >= abs(start):
+        return Regeneration(False, reason=f"settles the other way, at {1e3 * end:.1f} mV")
+    if float(np.max(along)) <= abs(start) or end < abs(start):
+        return Regeneration(False, reason=f"decays from {1e3 * abs(start):.1f} to {1e3 * end:.2f} mV")
+    if swing is None:
+        swing = float(np.max(along))
+    if not math.isfinite(swing) or swing <= abs(start):
+        raise StudyError(f"{path}: a latch swing of {swing:.4g} V is no more than the starting difference "
+                         f"of {abs(start):.4g} V")
+    target = 0.9 * swing
+    reached = np.flatnonzero(along >= target)
+    if not len(reached):
+        return Regeneration(False, reason=f"reaches only {1e3 * end:.1f} of {1e3 * target:.1f} mV by the end "
+                                          f"of the run", swing_v=swing)
+    index = int(reached[0])
+    if index == 0:
+        raise StudyError(f"{path}: the difference starts above 90 % of the swing")
+    fraction = (target - along[index - 1]) / (along[index] - along[index - 1])
+    seconds = time_s[index - 1] + fraction * (time_s[index] - time_s[index - 1]) - time_s[0]
+    return Regeneration(True, float(seconds), swing_v=swing)
+
+
+# sweep
+
+def sweep_frequency(bench: Bench, step: int) -> float:
+    """2xLO frequency of a sweep step; step 0 is the nominal."""
+    return NOMINAL_2XLO * bench.step_ratio ** step
+
+
+def next_steps(verdicts: list[bool], count: int, limit: int) -> list[int]:
+    """The sweep steps to run next, given whether each step so far divides, in order from step 0.
+
+    A sweep ends when step 0 does not divide, or when two steps fail and the last one run fails.
+    """
+    if not verdicts:
+        return list(range(count))
+    if not verdicts[0]:
+        return []
+    failing = verdicts.count(False)
+    if failing >= 2 and not verdicts[-1]:
+        return []
+    if len(verdicts) > limit:
+        raise StudyError(f"the sweep still divides within {limit} steps")
+    return list(range(len(verdicts), min(len(verdicts) + count, limit + 1)))
+
+
+# power file
+
+POWER_PROCESSES = {"tt": "tt", "ss": "ss_1v2", "ff": "ff_1v2"}
+
+
+def write_power_file(path: Path, divider_mw: dict[str, float], divides: dict[str, bool], started: datetime, host: str,
+                     view: str) -> None:
+    missing = [process for process in POWER_PROCESSES if process not in divider_mw or process not in divides]
+    if missing:
+        raise StudyError(f"no divider power at {', '.join(missing)} for {path}")
+    for process in POWER_PROCESSES:
+        value = divider_mw[process]
+        if not math.isfinite(value) or value <= 0:
+            raise StudyError(f"divider power at {process} is not a positive power: {value!r}")
+    lines = [
+        "# generated by python -m tiaro.studies.divider; do not edit",
+        f"date = {json.dumps(started.isoformat(timespec='seconds'))}",
+        f"host = {json.dumps(host)}",
+        f"divider = {json.dumps(view)}",
+        "vdd = 1.2",
+        "",
+    ]
+    for process, condition in POWER_PROCESSES.items():
+        corner = POWER_CORNERS[condition]
+        lines += [f"[{process}]", f"temp_c = {corner.temp:g}", f'capacitors = "{corner.passive}"',
+                  f"power_mw = {divider_mw[process]:.4f}", f"divides = {str(bool(divides[process])).lower()}", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+def read_power_file(path: Path) -> dict:
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"{path}: {error}") from None
+    power, divides = {}, {}
+    for process in POWER_PROCESSES:
+        table = data.get(process, {})
+        value = table.get("power_mw")
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise StudyError(f"{path}: [{process}] holds no power_mw")
+        if not isinstance(table.get("divides"), bool):
+            raise StudyError(f"{path}: [{process}] does not say whether the divider divides")
+        power[process], divides[process] = float(value), table["divides"]
+    return {"date": data.get("date"), "host": data.get("host"), "divider": data.get("divider"), "power_mw": power,
+            "divides": divides}
+
+
+def host_processor(path: Path = Path("/proc/cpuinfo")) -> str:
+    try:
+        for line in path.read_text().splitlines():
+            key, _, value = line.partition(":")
+            if key.strip() == "model name":
+                return value.strip()
+    except OSError:
+        pass
+    return "unknown"
+
+
+# study
+
 @dataclass
-class Run:
+class Task:
+    job: ngspice.Job
     candidate: str
-    corner: str
+    condition: str
+    kind: str
+    sources: tuple[str, ...] = ()
+    step: int = 0
+    f_lo: float = 0.0
+
+
+@dataclass
+class Outcome:
+    candidate: str
+    condition: str
     kind: str
     folder: str
-    phases: Phases
+    phases: Phases | None = None
     supply: Supply | None = None
+    latch: Latch | None = None
 
 
-def plan(kit, design: sizing.Sizing, bench: Bench, output: Path, names=None) -> list[tuple[ngspice.Job, dict]]:
-    drivers = lo.drivers(kit, design.drivers)
-    selected = candidates(kit, design)
-    if names:
-        known = {candidate.name for candidate in selected}
-        unknown = [name for name in names if name not in known]
-        if unknown:
-            raise StudyError(f"unknown candidates {unknown}, known: {', '.join(sorted(known))}")
-        selected = [candidate for candidate in selected if candidate.name in names]
-    work = []
+@dataclass
+class Sweep:
+    candidate: str
+    condition: str
+    folders: dict[int, str] = field(default_factory=dict)
+    verdicts: dict[int, bool] = field(default_factory=dict)
+    highest_mhz: float = math.nan
+    first_fail_mhz: float = math.nan
+    margin_pct: float = math.nan
+    note: str = ""
 
-    def add(candidate, corner, kind, folder):
-        job = ngspice.Job(kit, corner, deck(candidate, drivers, kit, bench, kind), output / candidate.name / folder)
-        work.append((job, {"candidate": candidate.name, "corner": corner.name, "kind": kind,
-                           "sources": ["vsupply", *(f"v_{port}" for port in candidate.top.ports
-                                                    if port.startswith("vdd_"))]}))
-
-    # the long ramp runs first, so that the short ones fill the cores at the end
-    for candidate in selected:
-        for corner in CONDITIONS.values():
-            add(candidate, corner, "ramp", f"{corner.name}_ramp")
-    for candidate in selected:
-        for corner in {**CONDITIONS, **POWER_CORNERS}.values():
-            add(candidate, corner, "steady", f"{corner.name}_steady")
-    if any(candidate.name == "cml_coupled" for candidate in selected):
-        split = cml_coupled(kit, design, split=True)
-        job = ngspice.Job(kit, CONDITIONS["tt"], deck(split, drivers, kit, bench, "steady"),
-                          output / split.name / "tt_split")
-        work.append((job, {"candidate": split.name, "corner": "tt", "kind": "split",
-                           "sources": ["vsupply", *(f"v_{supply}" for supply in SPLIT)]}))
-    return work
+    def ordered(self) -> list[bool]:
+        return [self.verdicts[step] for step in sorted(self.verdicts)]
 
 
-def run_study(bench: Bench, output: Path, jobs: int, names=None) -> list[Run]:
-    if not CORE.exists():
-        raise StudyError(f"{CORE} is missing: the study loads the mixer core's extracted netlist, "
-                         "which a signoff run of signoff/mixer_sg13g2.toml writes")
-    kit = kits.load("sg13g2")
-    design = sizing.load(DESIGN)
-    if design.divider is None or design.drivers is None:
-        raise StudyError(f"{DESIGN} holds no [divider] or [drivers] table")
-    work = plan(kit, design, bench, output, names)
-    try:
-        ngspice.run_all([job for job, _ in work], workers=jobs)
-    except ngspice.SimulationError as error:
-        raise StudyError(str(error)) from None
+@dataclass
+class Check:
+    frequency_mhz: float
+    divides: bool
+    next_mhz: float
+    next_divides: bool
+    agrees: bool
 
-    runs = []
-    for job, about in work:
-        folder = Path(job.folder)
-        phases = read_phases(folder, bench, job.corner.vdd)
-        supply = read_steady(folder, bench, about["sources"]) if about["kind"] != "ramp" else None
-        runs.append(Run(about["candidate"], about["corner"], about["kind"], str(folder), phases, supply))
-    return runs
 
+@dataclass
+class Views:
+    parts: dict[str, Parts]
+    schematic_core: Path
+    split: Path
+    sources: dict[str, str]
+    hashes: dict[str, str]
+
+
+class Study:
+    def __init__(self, bench: Bench, output: Path, jobs: int, names: list[str], tail_view: str):
+        self.bench, self.output, self.jobs, self.names, self.tail_view = bench, output, jobs, names, tail_view
+        self.kit = kits.load(KIT)
+        try:
+            self.design = sizing.load(DESIGN)
+        except sizing.SizingError as error:
+            raise StudyError(str(error)) from None
+        if self.design.divider is None or self.design.drivers is None:
+            raise StudyError(f"{DESIGN} holds no [divider] or [drivers] table")
+        self.runs = 0
+        self.outcomes: dict[tuple[str, str, str], Outcome] = {}
+        self.sweeps: dict[tuple[str, str], Sweep] = {}
+        self.regeneration: dict[tuple[str, str], tuple[Latch, Regeneration | None, str]] = {}
+        self.references: dict[tuple[str, str], float | None] = {}
+        self.split: dict[str, Outcome] = {}
+        self.check: Check | None = None
+        self.check_note = ""
+
+    # netlists
+
+    def views(self) -> Views:
+        kit, design, output = self.kit, self.design, self.output
+        folder = output / "netlists"
+        folder.mkdir(parents=True, exist_ok=True)
+        source = _relative(DESIGN)
+        sources, cells = {}, []
+
+        # the design's cells, as make views draws them
+        blocks = {"input": lo.input_stage(kit, design.divider), "drivers": lo.drivers(kit, design.drivers),
+                  "core": switch_core(kit, design.mixer)}
+        if "tail" in self.names and self.tail_view == "extracted":
+            blocks["tail"] = lo.divider(kit, design.divider)
+        for key, block in blocks.items():
+            schematic = VIEWS / f"{block.name}.spice"
+            layout = VIEWS / f"{block.name}.gds"
+            if not layout.exists():
+                raise StudyError(f"{layout} is missing; run make views" +
+                                 (" or pass --tail schematic" if key == "tail" else ""))
+            if not _same_netlist(schematic, spice.netlist(block, kit, source)):
+                raise StudyError(f"{schematic} is not the netlist of {DESIGN.name} as it stands; run make views" +
+                                 (" or pass --tail schematic" if key == "tail" else ""))
+            cells.append(Cell(block.name, layout, schematic, tuple(block.ports)))
+            sources[key] = f"extracted from {_relative(layout)}"
+
+        # the divider without a tail, drawn here
+        if "notail" in self.names:
+            block = notail_divider(kit)
+            drawn = output / "notail"
+            drawn.mkdir(parents=True, exist_ok=True)
+            try:
+                canvas = cell_layout.draw(kit, block, sides=NOTAIL_SIDES, labels=list(LATCH_NETS))
+            except ValueError as error:
+                raise StudyError(f"{block.name} cannot be drawn: {error}") from None
+            canvas.layout.write(str(drawn / f"{block.name}.gds"))
+            (drawn / f"{block.name}.spice").write_text(spice.netlist(block, kit, "tiaro.studies.divider"))
+            cells.append(Cell(block.name, drawn / f"{block.name}.gds", drawn / f"{block.name}.spice",
+                              tuple(block.ports)))
+            sources["notail"] = f"extracted from {_relative(drawn / f'{block.name}.gds')}"
+
+        extracted = extract(cells, output)
+        files = {key: extracted[block.name] for key, block in blocks.items()}
+        if "notail" in self.names:
+            files["notail"] = extracted[DIVIDER_CELLS["notail"]]
+        if "tail" in self.names and self.tail_view == "schematic":
+            path = folder / "tiaro_lo_divider.spice"
+            path.write_text(spice.netlist(lo.divider(kit, design.divider), kit, source))
+            files["tail"] = path
+            sources["tail"] = f"schematic, tiaro.views.spice.netlist of tiaro.lo.divider from {source}"
+
+        # nets that the benches reach inside the divider
+        parts = {}
+        for name in self.names:
+            wanted = set(LATCH_NETS) | ({"nref", "pref"} if name == "tail" else set())
+            if name == "notail" or self.tail_view == "extracted":
+                missing = sorted(wanted - netlist_nodes(files[name], DIVIDER_CELLS[name]))
+                if missing:
+                    raise StudyError(f"{files[name]}: no node {', '.join(missing)}; the layout must label them")
+            parts[name] = Parts(files[name], DIVIDER_CELLS[name], files["input"], files["drivers"], files["core"],
+                                reference=name == "tail")
+
+        schematic_core = folder / "tiaro_mixer_core.spice"
+        schematic_core.write_text(spice.netlist(blocks["core"], kit, source))
+        split = folder / "tiaro_lo_divider_split.spice"
+        split.write_text(spice.netlist(split_divider(lo.divider(kit, design.divider)), kit, source))
+        hashes = {str(_relative(path)): hashlib.sha256(Path(path).read_bytes()).hexdigest()
+                  for path in sorted(set(files.values()), key=str)}
+        return Views(parts, schematic_core, split, sources, hashes)
+
+    # runs
+
+    def task(self, parts: Parts, candidate: str, corner: Corner, kind: str, folder: str, **options) -> Task:
+        deck_kind = "steady" if kind in ("steady", "sweep", "halfstep", "split") else kind
+        sources = options.pop("sources", (DRIVER_SUPPLY, DIVIDER_SUPPLY))
+        step = options.pop("step", 0)
+        f_lo = options.get("f_lo") or self.bench.f_lo
+        text = deck(parts, self.bench, deck_kind, f"{candidate} at {corner.name}", sources=sources, **options)
+        job = ngspice.Job(self.kit, corner, text, self.output / "runs" / candidate / folder)
+        return Task(job, candidate, corner.name, kind, tuple(sources), step, f_lo)
+
+    def run(self, tasks: list[Task]) -> None:
+        if not tasks:
+            return
+        try:
+            ngspice.run_all([task.job for task in tasks], workers=self.jobs)
+        except ngspice.SimulationError as error:
+            raise StudyError(str(error)) from None
+        self.runs += len(tasks)
+
+    def first_batch(self, views: Views) -> list[Task]:
+        tasks = []
+        # the long start-up runs first, so that the short ones fill the cores at the end
+        for name in self.names:
+            for corner in CONDITIONS.values():
+                tasks.append(self.task(views.parts[name], name, corner, "startup", f"{corner.name}_startup"))
+        for name in self.names:
+            for corner in {**CONDITIONS, **POWER_CORNERS}.values():
+                tasks.append(self.task(views.parts[name], name, corner, "steady", f"{corner.name}_steady"))
+        if "tail" in self.names:
+            tail = views.parts["tail"]
+            sources = (DRIVER_SUPPLY, *(f"v_{supply}" for supply in dict.fromkeys(SPLIT_SUPPLIES.values())))
+            for core in SPLIT_CORES:
+                path = {"extracted": tail.core, "schematic": views.schematic_core, "none": None}[core]
+                parts = Parts(views.split, "tiaro_lo_divider_split", tail.input, tail.drivers, path, True)
+                task = self.task(parts, "split", CONDITIONS["tt"], "split", f"tt_core_{core}", sources=sources)
+                task.condition = core
+                tasks.append(task)
+        return tasks
+
+    def read(self, task: Task) -> None:
+        folder = Path(task.job.folder)
+        high = task.job.corner.vdd
+        if task.kind == "startup":
+            self.outcomes[(task.candidate, task.condition, "startup")] = Outcome(
+                task.candidate, task.condition, "startup", str(folder), read_phases(folder, self.bench, high))
+        elif task.kind in ("steady", "split"):
+            outcome = Outcome(task.candidate, task.condition, task.kind, str(folder),
+                              read_phases(folder, self.bench, high),
+                              read_steady(folder, self.bench, list(task.sources)),
+                              read_latch(folder, self.bench))
+            if task.kind == "split":
+                self.split[task.condition] = outcome
+            else:
+                self.outcomes[(task.candidate, task.condition, "steady")] = outcome
+                if task.condition in CONDITIONS:
+                    sweep = self.sweeps.setdefault((task.candidate, task.condition),
+                                                   Sweep(task.candidate, task.condition))
+                    sweep.folders[0] = str(folder)
+                    sweep.verdicts[0] = outcome.phases.divides
+        elif task.kind == "sweep":
+            sweep = self.sweeps[(task.candidate, task.condition)]
+            sweep.folders[task.step] = str(folder)
+            sweep.verdicts[task.step] = read_phases(folder, self.bench, high, task.f_lo).divides
+        elif task.kind == "regeneration":
+            latch, _, _ = self.regeneration[(task.candidate, task.condition)]
+            reference = self.references[(task.candidate, task.condition)]
+            found = read_regeneration(folder / REGENERATION_DATA_NAME, reference)
+            self.regeneration[(task.candidate, task.condition)] = (latch, found, str(folder))
+
+    def regeneration_tasks(self, views: Views) -> list[Task]:
+        tasks = []
+        for name in self.names:
+            for condition in REGENERATION_CONDITIONS:
+                steady = self.outcomes[(name, condition, "steady")]
+                latch = steady.latch
+                # a latch that does not divide has no swing of its own, so it is judged against its hold level
+                self.references[(name, condition)] = latch.swing_v if steady.phases.divides else None
+                self.regeneration[(name, condition)] = (latch, None, "")
+                half = self.bench.start_difference_v / 2
+                clocks = (latch.clock_bias_v - self.bench.hold_offset_v, latch.clock_bias_v + self.bench.hold_offset_v)
+                ic = {"m": latch.common_v + half, "mb": latch.common_v - half}
+                tasks.append(self.task(views.parts[name], name, CONDITIONS[condition], "regeneration",
+                                       f"{condition}_regeneration", clocks=clocks, ic=ic))
+        return tasks
+
+    def sweep_tasks(self, views: Views) -> list[Task]:
+        open_sweeps = []
+        for sweep in self.sweeps.values():
+            if next_steps(sweep.ordered(), 1, self.bench.sweep_limit):
+                open_sweeps.append(sweep)
+        if not open_sweeps:
+            return []
+        count = max(3, math.ceil(self.jobs / len(open_sweeps)))
+        tasks = []
+        for sweep in open_sweeps:
+            for step in next_steps(sweep.ordered(), count, self.bench.sweep_limit):
+                f_lo = sweep_frequency(self.bench, step) / 2
+                tasks.append(self.task(views.parts[sweep.candidate], sweep.candidate, CONDITIONS[sweep.condition],
+                                       "sweep", f"{sweep.condition}_sweep{step:02d}", f_lo=f_lo, step=step))
+        return tasks
+
+    def close_sweep(self, sweep: Sweep) -> None:
+        if not sweep.verdicts[0]:
+            sweep.note = f"does not divide at {NOMINAL_2XLO / 1e6:.0f} MHz"
+            return
+        folders = [sweep.folders[step] for step in sorted(sweep.folders)]
+        try:
+            found = measure.margin(folders)
+        except measure.LogError as error:
+            raise StudyError(f"{sweep.candidate} at {sweep.condition}: {error}") from None
+        sweep.highest_mhz = found.highest_hz / 1e6
+        sweep.first_fail_mhz = found.first_fail_hz / 1e6
+        sweep.margin_pct = found.percent_over(NOMINAL_2XLO)
+        beyond = [step for step, divides in sweep.verdicts.items()
+                  if divides and step > 0 and sweep_frequency(self.bench, step) > found.first_fail_hz]
+        if beyond:
+            steps = ", ".join(f"{sweep_frequency(self.bench, step) / 1e6:.0f}" for step in sorted(beyond))
+            sweep.note = f"divides again at {steps} MHz above the first failing step"
+
+    def check_tasks(self, views: Views) -> list[Task]:
+        sweep = self.sweeps.get(("tail", "tt"))
+        if sweep is None or self.check is not None or self.check_note:
+            return []
+        if next_steps(sweep.ordered(), 1, self.bench.sweep_limit):
+            return []
+        self.close_sweep(sweep)
+        if not sweep.verdicts[0]:
+            self.check_note = "tail does not divide at tt, so the half-step check has no frequency to confirm"
+            return []
+        tasks = []
+        for label, mhz in (("found", sweep.highest_mhz), ("next", sweep.first_fail_mhz)):
+            task = self.task(views.parts["tail"], "tail", CONDITIONS["tt"], "halfstep", f"tt_halfstep_{label}",
+                             f_lo=mhz * 1e6 / 2, steps_per_cycle=2 * self.bench.steps_per_cycle)
+            task.condition = label
+            tasks.append(task)
+        return tasks
+
+    def read_check(self, tasks: list[Task]) -> None:
+        found = {}
+        for task in tasks:
+            found[task.condition] = read_phases(Path(task.job.folder), self.bench, task.job.corner.vdd, task.f_lo)
+        sweep = self.sweeps[("tail", "tt")]
+        self.check = Check(sweep.highest_mhz, found["found"].divides, sweep.first_fail_mhz, found["next"].divides,
+                           found["found"].divides and not found["next"].divides)
+
+    def go(self) -> Views:
+        if shutil.which("ngspice") is None:
+            raise StudyError("ngspice is not on PATH")
+        shutil.rmtree(self.output / "runs", ignore_errors=True)
+        views = self.views()
+        batch = self.first_batch(views)
+        self.run(batch)
+        for task in batch:
+            self.read(task)
+
+        pending = self.regeneration_tasks(views)
+        while True:
+            checks = self.check_tasks(views)
+            batch = pending + self.sweep_tasks(views) + checks
+            if not batch:
+                break
+            pending = []
+            self.run(batch)
+            for task in batch:
+                if task.kind == "halfstep":
+                    continue
+                self.read(task)
+            if checks:
+                self.read_check(checks)
+        for sweep in self.sweeps.values():
+            if math.isnan(sweep.highest_mhz) and not sweep.note:
+                self.close_sweep(sweep)
+        return views
+
+
+# tables
 
 def rst_table(header, rows) -> str:
     widths = [max(len(row[column]) for row in [header, *rows]) for column in range(len(header))]
@@ -506,82 +1065,127 @@ def rst_table(header, rows) -> str:
     return "\n".join([rule, line(header), rule, *map(line, rows), rule])
 
 
-def tables(runs: list[Run], names: list[str]) -> str:
-    found = {(run.candidate, run.corner, run.kind): run for run in runs}
+def tables(study: Study, views: Views) -> str:
+    names, found = study.names, study.outcomes
     conditions = list(CONDITIONS)
     reasons = []
 
     def per_condition(title, cell, kind="steady", corners=conditions):
-        rows = []
-        for name in names:
-            rows.append([name, *(cell(found[(name, corner, kind)]) for corner in corners)])
+        rows = [[name, *(cell(found[(name, corner, kind)]) for corner in corners)] for name in names]
         return f"{title}\n\n" + rst_table(["candidate", *corners], rows)
 
-    def divides(run):
-        if run.phases.divides:
-            return "yes"
-        reasons.append(run)
-        return f"no ({len(reasons)})"
+    def note(outcome):
+        reasons.append(outcome)
+        return f"({len(reasons)})"
 
-    def starts(run):
-        if run.phases.divides:
-            return f"{run.phases.cycles:.1f}"
-        reasons.append(run)
-        return f"none ({len(reasons)})"
+    def divides(outcome):
+        return "yes" if outcome.phases.divides else f"no {note(outcome)}"
+
+    def starts(outcome):
+        return f"{outcome.phases.cycles:.1f}" if outcome.phases.divides else f"none {note(outcome)}"
 
     def when_divides(text):
-        return lambda run: text(run.phases) if run.phases.divides else "\\-"
+        return lambda outcome: text(outcome.phases) if outcome.phases.divides else "\\-"
 
-    def power(run):
-        total = sum(run.supply.power_mw.values())
-        return f"{total:.3f}" if run.phases.divides else f"{total:.3f} *"
+    def margin(name, condition):
+        sweep = study.sweeps[(name, condition)]
+        if not sweep.verdicts[0]:
+            return "none, no division at 4880"
+        text = f"{sweep.highest_mhz:.0f} ({sweep.margin_pct:+.1f} %)"
+        return text + " *" if sweep.note else text
 
-    def capacitance(run):
-        return f"{run.supply.cin_ff['p']:.1f} / {run.supply.cin_ff['n']:.1f}"
+    def capacitance(outcome):
+        return f"{outcome.supply.cin_ff['p']:.1f} / {outcome.supply.cin_ff['n']:.1f}"
 
     sections = [
-        per_condition("Divides, steady supply from .ic", divides),
-        per_condition("Start-up, LO cycles from the end of the supply ramp", starts, kind="ramp"),
+        "Candidates\n\n" + rst_table(["candidate", "divider"], [[name, views.sources[name]] for name in names]),
+        per_condition("Divides, steady supply from .ic at 4880 MHz", divides),
+        per_condition(f"Start-up, LO cycles from release at {study.bench.release_cycles} LO cycles", starts,
+                      kind="startup"),
+        "Highest dividing 2xLO, MHz, and margin over 4880 MHz\n\n" + rst_table(
+            ["candidate", *conditions],
+            [[name, *(margin(name, condition) for condition in conditions)] for name in names]),
         per_condition("Quadrature error at the switch gates, degrees", when_divides(lambda p: f"{p.error_deg:+.2f}")),
         per_condition("Duty, min to max", when_divides(lambda p: f"{p.duty_min:.3f} to {p.duty_max:.3f}")),
         per_condition("Swing min at the switch gates, V", when_divides(lambda p: f"{p.swing_min_v:.3f}")),
-        per_condition("LO path power, mW (* does not divide)", power),
-        per_condition("LO path power at 1.2 V, mW (* does not divide)", power, corners=list(POWER_CORNERS)),
-        per_condition("Input capacitance at lo2x_p / lo2x_n, fF", capacitance),
     ]
-    split = found.get(("cml_coupled", "tt", "split"))
-    if split is not None:
-        power_mw = split.supply.power_mw
-        rows = [["2xLO clock bias", f"{power_mw['v_vdd_bias']:.3f}"],
-                ["latches", f"{power_mw['v_vdd_latch']:.3f}"],
-                ["restore inverters and keepers", f"{power_mw['v_vdd_restore']:.3f}"],
-                ["drivers with the mixer load", f"{power_mw['vsupply']:.3f}"],
-                ["total", f"{sum(power_mw.values()):.3f}"]]
-        sections.append("Power split of cml_coupled at tt, mW" + ("" if split.phases.divides else " (does not divide)")
-                        + "\n\n" + rst_table(["supply", "mW"], rows))
 
-    # ramp end against steady
+    marked = [sweep for sweep in study.sweeps.values() if sweep.note and sweep.verdicts[0]]
+    if marked:
+        sections.append("Sweeps marked *\n\n" + "\n".join(f"- {sweep.candidate} at {sweep.condition}: {sweep.note}"
+                                                           for sweep in marked))
+    if study.check is not None:
+        check = study.check
+        sections.append(
+            f"Half-step check, tail at tt, {2 * study.bench.steps_per_cycle} steps per LO cycle: "
+            f"{'divides' if check.divides else 'does not divide'} at {check.frequency_mhz:.0f} MHz and "
+            f"{'divides' if check.next_divides else 'does not divide'} at {check.next_mhz:.0f} MHz, so the margin "
+            f"{'holds within one sweep step' if check.agrees else 'moves by more than one sweep step'}.")
+    elif study.check_note:
+        sections.append(f"Half-step check: {study.check_note}.")
+
+    rows = []
+    for (name, condition), (latch, regeneration, _) in study.regeneration.items():
+        own = study.references[(name, condition)] is None
+        swing = "\\-" if math.isnan(regeneration.swing_v) else f"{regeneration.swing_v:.3f}"
+        swing += " (hold)" if own and not math.isnan(regeneration.swing_v) else ""
+        if regeneration.regenerates:
+            verdict, seconds = "yes", f"{1e12 * regeneration.seconds:.1f}"
+        else:
+            verdict, seconds = f"no, {regeneration.reason}", "\\-"
+        rows.append([name, condition, f"{latch.clock_bias_v:.3f}", f"{latch.common_v:.3f}", swing, verdict, seconds])
+    if rows:
+        sections.append(
+            f"Regeneration of the master holding, ckp at the clock bias less {study.bench.hold_offset_v:g} V and ckn "
+            f"above it by as much, outputs started {1e3 * study.bench.start_difference_v:g} mV apart about the "
+            f"common level. The swing is the largest output difference of the steady run, or where that run does "
+            f"not divide, the largest that the hold run reaches (hold)\n\n" + rst_table(
+                ["candidate", "condition", "clock bias V", "common V", "swing V", "regenerates", "to 90 % ps"], rows))
+
     rows = []
     for name in names:
-        for corner in conditions:
-            end, held = found[(name, corner, "ramp")].phases, found[(name, corner, "steady")].phases
-            if end.divides and held.divides:
-                rows.append([name, corner, f"{end.error_deg - held.error_deg:+.3f}",
-                             f"{end.duty_min - held.duty_min:+.4f}", f"{end.duty_max - held.duty_max:+.4f}",
-                             f"{end.swing_min_v - held.swing_min_v:+.4f}"])
-    if rows:
-        sections.append("End of the ramp run less the steady run\n\n" + rst_table(
-            ["candidate", "condition", "error deg", "duty min", "duty max", "swing V"], rows))
+        for corner in POWER_CORNERS:
+            outcome = found[(name, corner, "steady")]
+            power = outcome.supply.power_mw
+            mark = "" if outcome.phases.divides else " *"
+            rows.append([name, corner, f"{sum(power.values()):.3f}{mark}", f"{power[DIVIDER_SUPPLY]:.3f}{mark}",
+                         f"{power[DRIVER_SUPPLY]:.3f}{mark}"])
+    sections.append("Power at 1.2 V with the extracted core, mW (* does not divide)\n\n" + rst_table(
+        ["candidate", "corner", "divider and drivers", "divider", "drivers"], rows))
 
-    drift = [abs(run.supply.drift) for run in runs if run.supply is not None and run.phases.divides]
+    if study.split:
+        with_core, bare, none = (study.split[core] for core in SPLIT_CORES)
+        power = with_core.supply.power_mw
+        drivers = none.supply.power_mw[DRIVER_SUPPLY]
+        gates = bare.supply.power_mw[DRIVER_SUPPLY] - drivers
+        wiring = power[DRIVER_SUPPLY] - bare.supply.power_mw[DRIVER_SUPPLY]
+        rows = [["reference and bias cell", f"{power['v_vdd_bias']:.3f}"],
+                ["latches", f"{power['v_vdd_latch']:.3f}"],
+                ["restore cells", f"{power['v_vdd_restore']:.3f}"],
+                ["drivers", f"{drivers:.3f}"],
+                ["switch gates", f"{gates:.3f}"],
+                ["LO wiring", f"{wiring:.3f}"],
+                ["total", f"{sum(power.values()):.3f}"]]
+        divides_all = all(outcome.phases.divides for outcome in study.split.values())
+        sections.append(
+            "Power split at tt, mW. This is a schematic run: the divider is the schematic of tiaro.lo.divider "
+            "with a supply for each group of instances, the input cell and drivers are extracted, and the gates "
+            "and wiring are the drivers' supply with the extracted core less that with the schematic core, and "
+            "with the schematic core less that with no core" + ("" if divides_all else " (a split run does not divide)")
+            + "\n\n" + rst_table(["part", "mW"], rows))
+
+    sections.append(per_condition("Input capacitance at lo2x_p / lo2x_n, fF", capacitance))
+
+    drift = [abs(outcome.supply.drift) for outcome in found.values()
+             if outcome.supply is not None and outcome.phases.divides]
     if drift:
         sections.append(f"Largest change of the supply power between the last two windows of a steady run "
                         f"that divides: {100 * max(drift):.2f} %")
 
     if reasons:
-        rows = [[str(index), run.candidate, run.corner, run.kind,
-                 " ".join(str(run.phases.rises[phase]) for phase in measure.LO_PHASES), run.phases.reason]
-                for index, run in enumerate(reasons, start=1)]
+        rows = [[str(index), outcome.candidate, outcome.condition, outcome.kind,
+                 " ".join(str(outcome.phases.rises[phase]) for phase in measure.LO_PHASES), outcome.phases.reason]
+                for index, outcome in enumerate(reasons, start=1)]
         sections.append("Reasons, with the rises of lo_ip, lo_qp, lo_in and lo_qn over the last window\n\n"
                         + rst_table(["note", "candidate", "condition", "run", "rises", "reason"], rows))
     return "\n\n".join(sections)
@@ -589,41 +1193,57 @@ def tables(runs: list[Run], names: list[str]) -> str:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m tiaro.studies.divider",
-                                     description="divide-by-two topologies on the LO drivers and the extracted mixer core")
+                                     description="extracted LO dividers on the drivers and the extracted mixer core")
     parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs")
-    parser.add_argument("--output", default=str(DEFAULT_OUTPUT), help="folder for the run folders")
-    parser.add_argument("--candidate", action="append", help="run only this candidate (repeatable)")
-    parser.add_argument("--startup-cycles", type=int, default=Bench.startup_cycles)
-    parser.add_argument("--steady-cycles", type=int, default=Bench.steady_cycles)
+    parser.add_argument("--output", default=str(DEFAULT_OUTPUT), help="folder for the configuration and the runs")
+    parser.add_argument("--candidate", action="append", choices=CANDIDATES, help="run only this candidate (repeatable)")
+    parser.add_argument("--tail", choices=("extracted", "schematic"), default="extracted",
+                        help="view of the tail divider (schematic until its layout is drawn)")
     arguments = parser.parse_args(argv)
 
-    output = Path(arguments.output)
+    output = Path(arguments.output).resolve()
+    names = [name for name in CANDIDATES if name in (arguments.candidate or CANDIDATES)]
+    host = host_processor()
     try:
-        bench = Bench(startup_cycles=arguments.startup_cycles, steady_cycles=arguments.steady_cycles)
         for name in ("tables.rst", "results.json"):
             (output / name).unlink(missing_ok=True)
         started = datetime.now(timezone.utc)
         clock = time.monotonic()
-        runs = run_study(bench, output, max(1, arguments.jobs), arguments.candidate)
+        study = Study(Bench(), output, max(1, arguments.jobs), names, arguments.tail)
+        views = study.go()
         elapsed = time.monotonic() - clock
-        names = list(dict.fromkeys(run.candidate for run in runs if run.kind != "split"))
-        text = tables(runs, names)
+        text = tables(study, views)
+        written = None
+        if "tail" in names:
+            steady = {process: study.outcomes[("tail", condition, "steady")]
+                      for process, condition in POWER_PROCESSES.items()}
+            power = {process: outcome.supply.power_mw[DIVIDER_SUPPLY] for process, outcome in steady.items()}
+            divides = {process: outcome.phases.divides for process, outcome in steady.items()}
+            write_power_file(POWER_FILE, power, divides, started, host, arguments.tail)
+            written = POWER_FILE
     except StudyError as error:
         print(f"divider: {error}", file=sys.stderr)
         return 2
 
     stamp = started.isoformat(timespec="seconds")
-    core = hashlib.sha256(CORE.read_bytes()).hexdigest()
-    footer = (f"{len(runs)} runs, {arguments.jobs} jobs, {elapsed:.0f} s, started {stamp}, "
-              f"mixer core netlist sha256 {core}")
+    footer = (f"{study.runs} ngspice runs, {arguments.jobs} jobs, {elapsed:.0f} s wall time, started {stamp}, "
+              f"host {host}; mixer core {views.sources['core']}")
+    if written is not None:
+        footer += f"; divider power of tail written to {_relative(written)}"
     print(text)
     print(footer)
     output.mkdir(parents=True, exist_ok=True)
     (output / "tables.rst").write_text(f"{text}\n\n{footer}\n")
-    record = {"started": stamp, "seconds": elapsed, "jobs": arguments.jobs, "bench": asdict(bench),
-              "core": str(CORE), "core_sha256": core,
-              "runs": [asdict(run) for run in runs]}
-    (output / "results.json").write_text(json.dumps(record, indent=1) + "\n")
+    record = {"started": stamp, "seconds": elapsed, "jobs": arguments.jobs, "runs": study.runs, "host": host,
+              "bench": asdict(Bench()), "views": views.sources, "netlist_sha256": views.hashes,
+              "outcomes": [asdict(outcome) for outcome in study.outcomes.values()],
+              "sweeps": [asdict(sweep) for sweep in study.sweeps.values()],
+              "half_step_check": asdict(study.check) if study.check else study.check_note,
+              "regeneration": [{"candidate": name, "condition": condition, "latch": asdict(latch),
+                                "result": asdict(result) if result else None, "folder": folder}
+                               for (name, condition), (latch, result, folder) in study.regeneration.items()],
+              "split": {core: asdict(outcome) for core, outcome in study.split.items()}}
+    (output / "results.json").write_text(json.dumps(record, indent=1, default=str) + "\n")
     return 0
 
 
