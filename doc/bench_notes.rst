@@ -229,7 +229,7 @@ At tt the schematic draws 247.7 uW of LO power, 0.7 % under the 249.5 uW that C 
 Start-up bench
 ==============
 
-The start-up bench ``benches/sg13g2/startup.sp`` checks that the LO chain leaves the state in which each latch holds its two outputs equal, which a symmetric divider can keep forever, and reaches four phases in the right order. It runs ``tiaro_lo_input``, ``tiaro_lo_divider`` and ``tiaro_lo_drivers`` with ``tiaro_mixer_core`` as the drivers' load, all from signoff's extraction. The bench is listed in ``signoff/mixer_sg13g2.toml`` as ``startup``.
+The start-up bench ``benches/sg13g2/startup.sp`` checks that the LO chain leaves the state in which each latch holds its two outputs equal, which a symmetric divider can keep forever, and the state in which the divider's reference carries no current, and reaches four phases in the right order. It runs ``tiaro_lo_input``, ``tiaro_lo_divider`` and ``tiaro_lo_drivers`` with ``tiaro_mixer_core`` as the drivers' load, all from signoff's extraction. The bench is listed in ``signoff/mixer_sg13g2.toml`` as ``startup``.
 
 Testbench
 ---------
@@ -241,6 +241,7 @@ vdd             ramp from 0 V to the corner's supply over 4 LO cycles (1.64 ns)
 lo2x_p          sine around vdd/2, 0.4 V peak, 4880 MHz, present from the start
 lo2x_n          as lo2x_p, inverted
 latch outputs   ``xdivider.m`` to ``xdivider.mb`` and ``xdivider.s`` to ``xdivider.sb`` shorted by 10 ohm switches until release at 100 LO cycles (40.98 ns), then opened over three time steps
+reference       ``xdivider.nref`` to vss and ``xdivider.pref`` to vdd by the same switches, the zero-current state of the beta multiplier, released with the latch outputs
 rf              50 ohm to ground, no tone
 bb outputs      no load beyond the core's capacitors
 ==============  ==============================================================================
@@ -274,20 +275,23 @@ As with the leak bench, two stretch rows run the bench and gate nothing, and two
 Results
 -------
 
-The schematic figures are from ``signoff sim signoff/mixer_sg13g2.toml startup --corner C --schematic`` (AMD EPYC host, 25 to 39 s each with three runs side by side), the extracted ones from ``signoff run signoff/mixer_sg13g2.toml -j 4``.
+The extracted figures are from ``signoff run signoff/mixer_sg13g2.toml`` on 2026-12-22 (AMD EPYC host); the schematic ones from the start-up runs of the divider study with the schematic divider and the extracted input cell, drivers and core (``--tail schematic``, divider study notes), whose deck holds the latch outputs and the reference in the same way.
 
-=========  ===========  ==============  ====================  ========  ===========
-view       corner       startup_cycles  quadrature_error_deg  duty      swing_min_v
-=========  ===========  ==============  ====================  ========  ===========
-schematic  tt           1.46            0.0003                0.514     1.273
-schematic  ss_hot       1.65            -0.024                0.584     1.151
-schematic  ff_cold      3.81            0.0001                0.487     1.388
-schematic  slow_cold    1.65            -0.034                0.630     1.167
-extracted  every one    none            none                  none      none
-=========  ===========  ==============  ====================  ========  ===========
+=========  ===========  ==============  ====================  ==============  ===========
+view       corner       startup_cycles  quadrature_error_deg  duty            swing_min_v
+=========  ===========  ==============  ====================  ==============  ===========
+schematic  tt           10.2            \-                    \-              \-
+schematic  ss_hot       none            \-                    \-              \-
+schematic  ff_cold      12.4            \-                    \-              \-
+schematic  slow_cold    none            \-                    \-              \-
+extracted  tt           15.02           17.42                 0.403 to 0.528  1.232
+extracted  ss_hot       none            \-                    \-              \-
+extracted  ff_cold      10.66           17.15                 0.476 to 0.531  1.373
+extracted  slow_cold    none            \-                    \-              \-
+=========  ===========  ==============  ====================  ==============  ===========
 
-On the extracted cells the divider does not divide at any of the four conditions. At tt ``lo_ip`` and ``lo_qp`` stay high and ``lo_in`` and ``lo_qn`` low after release, and at slow_cold no phase moves. Runs of the extracted divider and drivers without the core show the latches still toggling while the restore inverters no longer switch. The routing channel of the divider adds 11 to 14 fF to each latch output, mostly as coupling to the tails and to the restored outputs, and the latch low level rises from about 0.2 V to 0.43 V at tt, which the restore inverters, whose threshold is near 0.55 V, do not follow. At the slow corners the restore stage also fails to drive the drivers' input wiring (LO divider notes). The two goals stand in signoff/pending.
+The goals hold at tt and ff_cold. At ss_hot and slow_cold the extracted divider does not divide: its latch outputs carry about 10.5 fF of wiring each and swing 0.13 to 0.36 V, and the restore stage does not switch (LO divider notes). With the schematic divider the chain does not start there either, because the extracted drivers leave ``lo_qn`` low although their input ``d_qn`` swings from 0 to 0.98 V. The quadrature error of about 17 degrees comes from the drivers' extracted layout. The two goals stand in signoff/pending.
 
-The duty cycle at the slow corners (0.58 at ss_hot, 0.63 at slow_cold) comes from the restore inverters, whose threshold lies below the middle of the latch swing there, and widens the AND windows into their neighbours.
+Without the reference's start-up device the reference stays at zero current after release (``tests/test_reference.py``, on a copy patched by ``tests/faults/no_reference_startup.patch``); as a ``[[fault]]`` of the goals it waits until the goals hold at all four conditions.
 
 In ``.ci/run`` on a clean clone pinned to two processors of the AMD EPYC host (commit f0ce12c), each extracted start-up run took 48 to 56 s from deck to log, 0.73 to 0.85 s per simulated ns, and each leak run 36 to 43 s; the spec check took 188 s for the seven runs. With four runs side by side and other jobs on the host the start-up runs took 100 to 142 s.

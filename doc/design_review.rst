@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan has had three reviews by reviewers who had only the requirements and the plan. The first, before any design work, worked concrete cases through ideal-switch models of the four-path mixer and short ngspice probes with the kits' models. The second read the plan and the specification and simulated nothing. The third read the plan as revised after the first landing of the core, worked hand calculations on that core, and checked its findings against the extracted core where it could. Each finding is listed below with the case that fails, its severity, the fix taken into the plan or the design, and the test or run that covers it. Where that test or run belongs to a later work step, the item stands in ``signoff/pending`` under the name given.
+The plan has had four reviews by reviewers who had only the requirements and the plan. The first, before any design work, worked concrete cases through ideal-switch models of the four-path mixer and short ngspice probes with the kits' models. The second read the plan and the specification and simulated nothing. The third read the plan as revised after the first landing of the core, worked hand calculations on that core, and checked its findings against the extracted core where it could. The fourth read the LO generator part of the plan as revised after the divider study and its extraction, and worked hand calculations and short ngspice runs on a test latch pair. Each finding is listed below with the case that fails, its severity, the fix taken into the plan or the design, and the test or run that covers it. Where that test or run belongs to a later work step, the item stands in ``signoff/pending`` under the name given.
 
 First review
 ------------
@@ -136,3 +136,41 @@ Third review
      - high
      - The plan keeps 60 minutes as the requirement and budgets about 96 core-minutes for both kits with 20 % margin, planned on the slower host, with windows of at most 0.6 us, klu, a step of LO period/60 and wider fingers.
      - the step times that ``.ci/run`` prints at every landing, with the host's processor; the budget stays open until the long benches exist (``tiaro:budget:ci``)
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - At 1.08 V the 2xLO is centred at 0.54 V. A current-mode latch at about 100 uA needs 0.76 to 0.80 V of gate drive on its conducting data device at the slow conditions and 0.67 to 0.72 V on each clock device at the crossing, so with its clocks at the 2xLO's own level the tail node sits at 18 to 40 mV and the outputs stay equal.
+     - high
+     - Fixed in the design. The coupled clocks are lifted to the clock bias vck, set by a diode on the source node of a replica of the latch stack in the bias cell: 1.035 V at tt and 0.915 to 1.136 V over the five conditions. The headroom of each device of the stack stands in the LO divider notes.
+     - the headroom table of the LO divider notes (``python -m tiaro.studies.headroom``, tested by ``tests/test_headroom.py``); the extracted start-up bench, which starts at tt and ff_cold and not at ss_hot or slow_cold (``mixer_sg13g2:goals:spec.startup``)
+   * - R11
+     - The PMOS triode load with its gate on vss spans 1.31 to 2.86 kOhm over the corners, so a latch sized for the slow conditions stops regenerating at ff and -40 C.
+     - high
+     - Fixed in the design. A replica loop in the bias cell sets the load gates (pbias) so that the replica's low level sits one PMOS diode below vdd: the swing is 0.288 to 0.377 V over the five conditions on the schematic, and the load gate moves from 0.171 V at slow_cold to 0.387 V at ff_cold.
+     - the divider study's regeneration runs at ff_cold and fast_hot, where the extracted master regenerates in 264 ps and 2.9 ns from 10 mV (divider study notes)
+   * - R12
+     - The latch gives 0.21 to 0.33 V on each output, and a self-biased inverter has a gain of only 1.17 at ss_hot and 0.87 at ss and -40 C at 2.44 GHz, so the restore stage cannot reach full swing at the slow conditions.
+     - high
+     - Taken into the design in part. Each restore cell holds two 5-transistor converters on mirrored tails, buffers with weak keepers and restore inverters, the converters at twice their first current. With the schematic divider the restored outputs swing from 0 to 0.98 V or more at ss_hot (a probe of the divider study's schematic run); after extraction the latch output swing at ss_hot falls to 0.13 to 0.36 V and the restore stage does not switch there. The restore stage and the latch output wiring are to be redrawn (LO divider notes, extracted behaviour).
+     - the divider study's swing and duty at the switch gates after extraction, which are met at ff_cold only; the frequency margin stands open (``mixer_sg13g2:goals:spec.startup``, ``tiaro:divider:margin``)
+   * - R13
+     - The divider's 0.4 mW allowance was a tt figure. At the current that the margin at ss_hot needs, a beta multiplier whose current rises 2.0 times from ss_hot puts the two latches at about 0.61 mW at ff and -40 C, and with the drivers, gates and wiring the LO path reaches 1.05 to 1.35 mW.
+     - high
+     - Partly taken. The reference's resistor is a PMOS in triode like the latch loads, so that its current follows the load's resistance; its gate is on vss, because with the gate on the load line the reference and the load loop had a second operating point at a third of the current. Its current spreads 1.83 times from ss_hot (5.16 uA) to ff at -40 C and 1.2 V (9.45 uA), against the reviewer's 2.0, in runs of the deck of ``tiaro.studies.reference`` at each condition. The divider's power per process corner stands in ``designs/sg13g2_divider_power.toml`` for the sizing; with the restore stage at twice its first current the divider draws 1.373 mW at tt and 1.673 mW at ff at 1.2 V after extraction, so the lo_power row is out of reach until the divider is redrawn.
+     - the reference current against its hand calculation (``tests/test_reference.py``); the lo_power row at three corners after extraction (``mixer_sg13g2:spec:lo_power``); the sizing on the measured divider power (the next issue)
+   * - R14
+     - A beta multiplier with no start-up device comes up from a supply ramp in ngspice because its operating point finds the conducting state, although the zero-current state is stable, so a ramp bench that forces only the latch outputs equal cannot fail it.
+     - medium
+     - Fixed in the design and the bench. The bias cell has a start-up PMOS that feeds the reference's NMOS diode while a sense PMOS sees no current, and the start-up bench holds nref at vss and pref at vdd with the latch outputs until release. Without the start-up device the reference stays off.
+     - ``tests/test_reference.py``, which applies ``tests/faults/no_reference_startup.patch`` to a copy and finds the reference below 5 % of its current after release; as a ``[[fault]]`` of the start-up goals it waits for an extracted divider that starts at all four conditions (``tiaro:faults:no_reference_startup``)

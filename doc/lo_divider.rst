@@ -1,7 +1,7 @@
 LO divider and its input cell
 =============================
 
-The divide-by-two ``tiaro_lo_divider`` and its coupling capacitors ``tiaro_lo_input`` are built from the ``[divider]`` table of ``designs/sg13g2.toml`` by ``tiaro.lo.divider`` and ``tiaro.lo.input_stage``. The divider is drawn by the generic cell layout ``tiaro/views/cell_layout.py``, the input cell by ``tiaro/views/input_layout.py``. Both LEFs are committed in ``lef/sg13g2/`` and both cells are signed off with the core in ``signoff/mixer_sg13g2.toml``.
+The divide-by-two ``tiaro_lo_divider`` and its coupling capacitors ``tiaro_lo_input`` are built from the ``[divider]`` table of ``designs/sg13g2.toml`` by ``tiaro.lo.divider`` and ``tiaro.lo.input_stage``. The divider holds three sub-cells: the latch ``tiaro_lo_latch``, drawn by ``tiaro/views/latch_layout.py``, and the restore cell ``tiaro_lo_restore`` and bias cell ``tiaro_lo_bias``, drawn by the generic cell layout ``tiaro/views/cell_layout.py``. ``tiaro/views/divider_layout.py`` places and wires them; ``tiaro/views/input_layout.py`` draws the input cell. Both LEFs are committed in ``lef/sg13g2/`` and both cells are signed off with the core in ``signoff/mixer_sg13g2.toml``.
 
 Ports
 -----
@@ -11,57 +11,115 @@ port                     cell        function
 =======================  ==========  ================================================
 lo2x_p lo2x_n            input       2xLO from outside, bottom plates, left edge
 ckp ckn                  input       clock to the divider, top plates, right edge
-ckp ckn                  divider     clock from the input cell, left edge
-d_ip d_in d_qp d_qn      divider     restored phases to the drivers, right edge
-vdd                      divider     upper rail, NWell tie and PMOS sources
-vss                      divider     lower rail, substrate tie and NMOS sources
+ckp ckn                  divider     clock from the input cell, Metal3, left edge
+d_ip d_in d_qp d_qn      divider     restored phases to the drivers, Metal3, right edge
+vdd                      divider     Metal1 rails, full width, under the bias cell and between the latches
+vss                      divider     Metal1 rails, full width, below and above the latches
 =======================  ==========  ================================================
 
-Divider layout
+The nets ``m``, ``mb``, ``s``, ``sb`` (latch outputs), ``nref``, ``pref`` (reference gates) and ``pbias`` (load gates) carry labels, so that benches reach them as ``xdivider.m`` and so on in the extracted netlist.
+
+Circuit
+-------
+
+===========  =========================  ==================================================================
+sub-cell     instances                  function
+===========  =========================  ==================================================================
+latch        master, slave              current-mode latch: mirrored tail, clock pair, data pair, hold pair, PMOS triode loads
+restore      restore_i, restore_q       two 5-transistor converters, buffer inverters with weak keepers, restore inverters
+bias         bias                       PMOS beta multiplier with start-up device, latch replica, clock lift, load loop
+===========  =========================  ==================================================================
+
+The master tracks while ckp is high and the slave while ckn is high. Each latch's tail is ``tail_units`` unit NMOS of 1 um by 0.5 um mirrored from the reference's NMOS diode (nref). The reference is a PMOS beta multiplier whose resistor is a PMOS in triode like the latch loads, with its gate on vss; with that gate on the load line the reference and the load loop had a second operating point at about a third of the current, in which the latches did not divide. A start-up PMOS feeds the NMOS diode while a sense PMOS mirrored from the reference sees no current. The replica is one finger of the conducting half of a latch with a two-finger load, so that it drops half the swing; a 5-transistor amplifier compares it with the midpoint of a PMOS divider across a PMOS diode and sets the load gates (pbias) through a second stage. The clock lift diode on the replica's data source node sets the clock bias vck, which reaches ckp and ckn through transmission-gate pseudo-resistors.
+
+=====================  ==================================  ================================================
+part                   size                                sizing keys
+=====================  ==================================  ================================================
+clock, data, hold      2 um each, 5, 5 and 2 fingers       clock_um, data_um, hold_um, latch_fingers, hold_fingers
+loads                  1.5 um by 0.13 um, 5 fingers        load_um, load_length_um
+tail                   20 units of 1 um by 0.5 um          tail_units, unit_um, unit_length_um
+reference              1 um by 0.5 um, ratio 8             reference_pmos_um, reference_length_um, reference_ratio
+reference resistor     1.2 um by 2 um                      reference_resistor_um, reference_resistor_length_um
+converters             1 um NMOS, 2 um PMOS, 16 units      converter_um, converter_pmos_um, converter_units
+buffers                1.1 um NMOS, 1 um PMOS              buffer_nmos_um, buffer_pmos_um
+restore inverters      0.9 um NMOS, 0.8 um PMOS            restore_nmos_um, restore_pmos_um
+coupling capacitors    8.16 um side                        coupling_side_um
+=====================  ==================================  ================================================
+
+Lengths not given are 0.13 um. The reference current at tt is 7.79 uA in ngspice against 9.01 uA from the hand calculation of ``tiaro.equations.reference_current`` (``python -m tiaro.studies.reference``, AMD EPYC, 2026-12-22; ``tests/test_reference.py`` holds the two within 30 %).
+
+Stack headroom
 --------------
 
-The devices stand in the order of ``DIVIDER_ORDER`` in ``tiaro/lo.py``: the four clock devices with the bias by the clock pins, the master's hold pair, the four data pairs with their loads over them and the master's restoring inverters among them, the slave's hold pair and restoring inverters, and the keepers by the output pins. Several orders were drawn and extracted; this one gave the least wiring on the latch outputs with ckp and ckn alike. The clock devices stay at the left edge, so the tails ``t_m``, ``h_m``, ``t_s`` and ``h_s`` are the long tracks instead.
+Operating point of the schematic divider with its clock nodes on capacitors, read from the bias cell's replica (``python -m tiaro.studies.headroom``, AMD EPYC, 2026-12-22). Swing is twice the replica load's drop; data on and clock on are the drain-source voltages of the conducting data and clock devices at the latch's low level; tail is the tail's drain.
 
-The keepers ``nk_*`` and the bias resistors ``nbias_*`` are 0.15 um wide, under the 0.30 um that a contact needs. ``draw.transistor`` widens the active of such a finger into a 0.30 um pad around each contact column, Gat.d (0.07 um) clear of the gate, so that the channel stays 0.15 um wide; such a device is 0.06 um longer along the row than one with contacts in its finger.
+=========  ====  =====  =========  =======  ========  =====  =========  ==========  =================
+condition  vdd   swing  load gate  data on  clock on  tail   tail gate  clock bias  clock at crossing
+=========  ====  =====  =========  =======  ========  =====  =========  ==========  =================
+tt         1.20  0.361  0.286      0.471    0.119     0.249  0.439      1.035       0.787
+ss_hot     1.08  0.340  0.208      0.457    0.105     0.179  0.434      0.937       0.758
+ff_cold    1.32  0.377  0.387      0.490    0.136     0.317  0.439      1.136       0.819
+slow_cold  1.08  0.332  0.171      0.510    0.097     0.141  0.497      0.952       0.810
+fast_hot   1.08  0.288  0.275      0.438    0.120     0.234  0.351      0.915       0.682
+=========  ====  =====  =========  =======  ========  =====  =========  ==========  =================
 
-The latch outputs ``m``, ``mb``, ``s`` and ``sb`` carry a text label on their longest Metal3 track, on the label datatype 30/25 (MET3TXT in Magic's tech file), which names the net and makes no port. In the extracted netlist one node of each of these nets bears the bare name, and the other nodes of its resistor network are named ``m__label0x...``, so that a bench can reach ``xdiv.m``.
+The clock devices run with 0.1 to 0.14 V across them, in triode; the tail keeps 0.14 V at slow_cold, the tightest condition.
 
-As drawn from the present sizing the divider is 40.70 um by 9.08 um (369.6 um2), and Magic's extraction gives 101.4 fF of wiring capacitance in all. The load that the wiring adds per net, to the supplies plus to other signals:
+Layout
+------
 
-========  ========  ==========
-net       supplies  signals
-========  ========  ==========
-ckp       1.88 fF   4.07 fF
-ckn       1.77 fF   4.03 fF
-m         2.52 fF   9.38 fF
-mb        1.87 fF   11.64 fF
-s         2.23 fF   9.16 fF
-sb        1.86 fF   10.90 fF
-t_m       2.73 fF   16.59 fF
-h_m       1.41 fF   5.57 fF
-t_s       1.48 fF   11.75 fF
-h_s       6.49 fF   13.02 fF
-d_ip      1.42 fF   8.36 fF
-d_in      1.59 fF   9.00 fF
-d_qp      1.43 fF   5.88 fF
-d_qn      1.62 fF   4.65 fF
-========  ========  ==========
+The latch is drawn mirror-symmetric about a vertical axis: the q half (data device, hold device, load and clock device of one side) on the left and the qb half mirrored on the right, the tail centred below on the vss rail and the loads under the vdd rail. q, db and ck have their Metal1 pins on the left edge and qb, d and ckb on the right; nbias and pbias reach both edges on the tail's and the loads' gate bars. The outputs rise on Metal1 from the data and hold drains to a bar above the hold pair, and cross-couple to the hold gates on Metal2; the clock pair and tail lie below the t and h tracks and share no channel with q or qb. The latch is 9.93 um by 9.20 um.
 
-Most of a latch output's load is coupling to the tails and to the restored outputs that share the channel with it. The outputs of each latch differ by about 1.5 fF.
+In the divider the slave sits on the bias cell's vss rail and the master is mirrored onto the slave's vdd rail, each with its restore cell to the right. Pins taken from a latch edge drop to Metal2 columns in the channel on that side; the four outputs cross the latches on Metal3 tracks 1 um apart over the shared vdd rail, each of about the same length, and each clock crosses on Metal3 over the latch that takes it on its right edge. The output columns stand 1 um apart and 1 um from the bias columns; a vss column shields ckp from ckn. Metal4 and above stay free, so that capacitors may lie over the divider. The restored outputs leave the restore cells on Metal3, the upper one of each pair moved 1.6 um away from the lower, to the right edge. The divider is 69.33 um by 30.67 um (2126 um2 in signoff's figure), its width set by the 55 um bias cell under the slave.
+
+Latch output budget
+-------------------
+
+These notes are written after the drawing; the budget below was set in the plan of this work before the latch was drawn, from the schematic study's device load of about 6.9 fF per latch output, and is reported here as it was set. Each figure is the net's extracted wiring capacitance, to the supplies and to other nets, from signoff's extraction of the divider (``signoff run signoff/mixer_sg13g2.toml``, 2026-12-22).
+
+==========  ========  ==========  ===========================================================
+net         budget    extracted   of which
+==========  ========  ==========  ===========================================================
+m           3 fF      10.44 fF    latch output 2.61, slave data input 0.68, restore input 3.70, divider wiring 3.45
+mb          3 fF      10.55 fF    as m
+s           3 fF      10.54 fF    as m
+sb          3 fF      10.44 fF    as m
+ckp         8 fF      14.86 fF    two latch clock gates 1.90, bias cell 4.20, divider wiring 8.76
+ckn         8 fF      13.56 fF    two latch clock gates 1.90, bias cell 2.77, divider wiring 8.89
+d_ip        3 fF      4.13 fF     restore cell 3.73, divider wiring 0.40
+d_in        3 fF      3.55 fF     restore cell 2.91, divider wiring 0.64
+d_qp        3 fF      4.43 fF     restore cell 3.73, divider wiring 0.70
+d_qn        3 fF      3.38 fF     restore cell 2.91, divider wiring 0.47
+==========  ========  ==========  ===========================================================
+
+The cell figures come from signoff's extraction of each sub-cell alone; the divider wiring is the difference. Every latch output misses its budget by 3.5 times, and the four agree within 1.1 %. Within the latch itself the output carries 2.61 fF, 0.84 fF of it to the other output. The largest parts are the restore cell's input tracks (the generic cell layout routes every net on a Metal3 track in a channel between its NMOS and PMOS rows) and the crossing of the latches; the clocks miss by 1.7 to 1.9 times, mostly on their columns down to the bias cell's pins.
+
+Extracted behaviour
+-------------------
+
+The divider study (``python -m tiaro.studies.divider --jobs 6``, 49 ngspice runs, 289 s on AMD EPYC, started 2026-12-22T15:46 UTC; divider study notes) gives for the drawn divider, with the extracted input cell, drivers and core:
+
+===========  ========================  =================  ====================  ==================
+condition    divides from ``.ic``      start-up, cycles   highest 2xLO, MHz     power at 1.2 V
+===========  ========================  =================  ====================  ==================
+tt           three phases of four      16.0               none                  1.853 mW (divider 1.373)
+ss_hot       no                        none               none                  0.942 mW at ss_1v2, no division
+ff_cold      yes                       10.7               6727 (+37.9 %)        2.389 mW at ff_1v2 (divider 1.673)
+slow_cold    no                        none               none                  \-
+fast_hot     no                        none               none                  \-
+===========  ========================  =================  ====================  ==================
+
+At ff_cold the quadrature error at the switch gates is +17.1 degrees, the duty 0.484 to 0.547 and the least swing 1.374 V. The quadrature error comes from the drivers' extracted layout, as in the previous study, and belongs to their issue.
+
+Three attempts were made in this work and are recorded here with their figures:
+
+1. The compact latch and the channel assembly above, with the restore stage of the first sizing (8 converter units, 0.5 um and 1 um converter devices, 0.55 um and 0.5 um buffers): divides after extraction at ff_cold only (5387 MHz, +10.4 %), starts there in 14.8 cycles, and at tt the latches divide with 0.37 V of swing while both buffered restore nodes stay at their rails.
+2. The restore cell's devices in two other orders (tails last, and the input pairs followed by the tails as drawn now), each extracted in the whole divider: neither divides at tt, ss_hot or slow_cold. Standalone, the extracted restore cell driven by an ideal 0.36 V peak-to-peak pair did not switch at tt, while its schematic did; with 2 fF on each internal node the schematic restore no longer switched at ss_hot or slow_cold.
+3. The restore stage at twice the current and width (drawn now) and, on top of it, the latch tail at 30 and 40 units with 2 um loads, and 50 fF and 100 fF added to each coupling capacitor: the restore at twice the current made tt divide after extraction; no variant divided at ss_hot or slow_cold, where the latch output swing after extraction is 0.13 to 0.36 V against 0.5 V on the schematic.
+
+The analysis behind these: on the schematic divider the latches tolerate 5 fF added to each output at ss_hot and slow_cold and fail with 10 fF; with 40 tail units they tolerate 10 fF at ss_hot on the schematic, at twice the latch power. After extraction each output carries 10.4 fF of wiring plus the larger restore input, and at ss the restore stage also needs full swing into the drivers' extracted input, which its 5-transistor converters do not give at 2.44 GHz with the cell's 7 to 10 fF on their output nodes. A divider that divides at ss_hot and slow_cold after extraction needs the latch output wiring cut to about 5 fF, which means restore input devices drawn next to the latch outputs in a layout of their own rather than the generic channel layout, and a restore stage whose converter and buffer nodes carry 2 to 3 fF. The frequency margin, the start-up goals at ss_hot and slow_cold, and the LO power stand open in ``signoff/pending`` with these figures.
 
 Input cell layout
 -----------------
 
 ``c_p`` stands above ``c_n``, their Metal5 plates 1 um apart. Each capacitor brings both plates out on its outer side, ``c_p`` upward and ``c_n`` downward, so that no line passes under a plate: the bottom plate through a Metal5 tab on the left, the top plate through TopMetal1 and TopVia1 onto a Metal5 island on the right. A via stack takes each tab down to Metal3, which runs to the pin at its edge. The tabs are 2.5 um wide, which leaves 1.16 um between them on an 8.16 um capacitor. The cell is 9.36 um by 24.92 um (233.3 um2) with 11.6 fF of wiring, 3.8 fF on each clock pin and 4.0 fF on each 2xLO pin.
-
-Extracted behaviour
--------------------
-
-The extracted divider does not divide. Scratch runs (not kept) of the extracted input cell, divider and drivers without the mixer core, started from a divided ``.ic`` and from a supply ramp at tt, ss_hot, ff_cold and slow process, -40 C, 1.08 V, showed these:
-
-- At tt the latches still toggle, with outputs between 0.44 V and 1.21 V, but the restore inverters, whose threshold is near 0.55 V, no longer switch, and the restored outputs stay near their rails. On the schematic the latch outputs reach 0.21 V.
-- With every capacitor of the divider's extraction scaled by 0.5 the divider still fails at tt. Scaled by 0.3 it divides from a preset state but not from the ramp. Halving only the coupling between signals, or removing the wiring of one group of nets (latch outputs, tails, restored outputs or clocks), is not enough.
-- At ss_hot and slow_cold the restore stage also fails to drive the drivers' input wiring (1.6 to 5.9 fF on d_ip to d_qn, 1.9 fF of it from d_qn to lo_ip). With the divider's own wiring removed, the extracted drivers still stop it there, while the same drivers fed from ideal 30 ps or 80 ps edges switch.
-- Other orders of the devices, wider track spacing and fewer, wider fingers change the latch output loads by 10 to 30 %, which is too little. Resizing the extracted netlist's restore stage, keepers, hold pair and reference did not make it divide, a latch twice as wide divided at tt only, at 2.1 mW, and narrower loads gave full swing at ss_hot but made the latches run at 2.3 to 2.5 LO periods per cycle.
-
-A divider that works after extraction therefore needs a restore stage that does not depend on the latch low level, drive for the drivers' input wiring at the slow corners, and a latch layout whose outputs do not share one channel with the tails. The start-up goals stand open in signoff/pending with this reason.

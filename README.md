@@ -18,7 +18,7 @@ The sizing file and the data behind it are generated and committed. They are rem
     make sizing         # first sizing from the equations, designs/sg13g2.toml
     make proofs         # the equations against ngspice on unequal devices, decks in tests/cases/
 
-Two studies are run by hand and reported in `doc/`: `make study` (baseband load) and `make divider-study` (divider topologies, which needs signoff's extraction of the mixer core in build/signoff/).
+Studies are run by hand and reported in `doc/`: `make study` (baseband load), `make divider-study` (extracted dividers on the extracted drivers and core; it runs `signoff extract` itself and needs `make views` first), `python -m tiaro.studies.headroom` (the divider's latch stack per condition) and `python -m tiaro.studies.reference` (the divider's reference current against its hand calculation). The bench readers are `python -m tiaro.measure speed|lo_leak|startup|margin`, one module each under `tiaro/measure/`.
 
 ## Tools
 
