@@ -111,13 +111,13 @@ fast_hot     no                        none               none                  
 
 At ff_cold the quadrature error at the switch gates is +17.1 degrees, the duty 0.484 to 0.547 and the least swing 1.374 V. The quadrature error comes from the drivers' extracted layout, as in the previous study, and belongs to their issue.
 
-Three attempts were made in this work and are recorded here with their figures:
+Three attempts were made in this work and are recorded here with their figures. Apart from the study runs named above, they come from scratch runs of the study's steady deck at 4880 MHz with the divider's netlist swapped, each variant drawn by the generator and extracted by ``signoff extract``; those runs were not kept.
 
 1. The compact latch and the channel assembly above, with the restore stage of the first sizing (8 converter units, 0.5 um and 1 um converter devices, 0.55 um and 0.5 um buffers): divides after extraction at ff_cold only (5387 MHz, +10.4 %), starts there in 14.8 cycles, and at tt the latches divide with 0.37 V of swing while both buffered restore nodes stay at their rails.
-2. The restore cell's devices in two other orders (tails last, and the input pairs followed by the tails as drawn now), each extracted in the whole divider: neither divides at tt, ss_hot or slow_cold. Standalone, the extracted restore cell driven by an ideal 0.36 V peak-to-peak pair did not switch at tt, while its schematic did; with 2 fF on each internal node the schematic restore no longer switched at ss_hot or slow_cold.
+2. The restore cell's devices in two other orders (tails last, and the input pairs followed by the tails as drawn now), each extracted in the whole divider: neither divides at tt, ss_hot or slow_cold. Standalone, the extracted restore cell driven by an ideal 0.36 V peak-to-peak pair did not switch at tt, while its schematic did; with 3 fF on each internal node and its tail fed from a unit diode at the reference current of each condition, the schematic restore no longer switched at ss_hot or slow_cold.
 3. The restore stage at twice the current and width (drawn now) and, on top of it, the latch tail at 30 and 40 units with 2 um loads, and 50 fF and 100 fF added to each coupling capacitor: the restore at twice the current made tt divide after extraction; no variant divided at ss_hot or slow_cold, where the latch output swing after extraction is 0.13 to 0.36 V against 0.5 V on the schematic.
 
-The analysis behind these: on the schematic divider the latches tolerate 5 fF added to each output at ss_hot and slow_cold and fail with 10 fF; with 40 tail units they tolerate 10 fF at ss_hot on the schematic, at twice the latch power. After extraction each output carries 10.4 fF of wiring plus the larger restore input, and at ss the restore stage also needs full swing into the drivers' extracted input, which its 5-transistor converters do not give at 2.44 GHz with the cell's 7 to 10 fF on their output nodes. A divider that divides at ss_hot and slow_cold after extraction needs the latch output wiring cut to about 5 fF, which means restore input devices drawn next to the latch outputs in a layout of their own rather than the generic channel layout, and a restore stage whose converter and buffer nodes carry 2 to 3 fF. The frequency margin, the start-up goals at ss_hot and slow_cold, and the LO power stand open in ``signoff/pending`` with these figures.
+The analysis behind these, from the same scratch runs: on the schematic divider the latches tolerate 5 fF added to each output at ss_hot and slow_cold and fail with 10 fF; with 40 tail units they tolerate 10 fF at ss_hot on the schematic, at twice the latch power. After extraction each output carries 10.4 fF of wiring plus the larger restore input, and at ss the restore stage also needs full swing into the drivers' extracted input, which its 5-transistor converters do not give at 2.44 GHz with the cell's 7 to 10 fF on their output nodes. A divider that divides at ss_hot and slow_cold after extraction needs the latch output wiring cut to about 5 fF, which means restore input devices drawn next to the latch outputs in a layout of their own rather than the generic channel layout, and a restore stage whose converter and buffer nodes carry 2 to 3 fF. The frequency margin, the start-up goals at ss_hot and slow_cold, and the LO power stand open in ``signoff/pending`` with these figures.
 
 Input cell layout
 -----------------
