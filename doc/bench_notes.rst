@@ -294,4 +294,4 @@ The goals hold at tt and ff_cold. At ss_hot and slow_cold the extracted divider 
 
 Without the reference's start-up device the reference stays at zero current after release (``tests/test_reference.py``, on a copy patched by ``tests/faults/no_reference_startup.patch``); as a ``[[fault]]`` of the goals it waits until the goals hold at all four conditions.
 
-In ``.ci/run`` on a clean clone pinned to two processors of the AMD EPYC host (commit b38a863), each extracted start-up run took 77 to 112 s from deck to log, 1.2 to 1.7 s per simulated ns with two runs side by side, and each leak run 21 to 32 s; the spec check took 262 s for the seven runs and the whole of ``.ci/run`` about 310 s. The previous divider (commit f0ce12c) took 48 to 56 s per start-up run on the same host; the present one has more nodes and runs the divider while the old one stood still.
+In ``.ci/run`` on a clean clone pinned to two processors of the AMD EPYC host (commit b38a863), each extracted start-up run took 77 to 112 s from deck to log, 1.2 to 1.7 s per simulated ns with two runs side by side, and each leak run 21 to 32 s; the spec check took 262 s for the seven runs and the whole of ``.ci/run`` about 310 s. The previous divider (commit f0ce12c) took 48 to 56 s per start-up run on the same host; the present one has more nodes and divides at two of the conditions, where the old one divided at none.
