@@ -109,7 +109,7 @@ slow_cold    no                        none               none                  
 fast_hot     no                        none               none                  \-
 ===========  ========================  =================  ====================  ==================
 
-At ff_cold the quadrature error at the switch gates is +17.1 degrees, the duty 0.484 to 0.547 and the least swing 1.374 V. The quadrature error comes from the drivers' extracted layout, as in the previous study, and belongs to their issue.
+At ff_cold the quadrature error at the switch gates is +17.1 degrees, the duty 0.484 to 0.547 and the least swing 1.374 V. The quadrature error comes from the drivers' extracted layout, as the run with the schematic divider shows (divider study notes), and is left to the drivers' repair.
 
 Three attempts were made in this work and are recorded here with their figures. Apart from the study runs named above, they come from scratch runs of the study's steady deck at 4880 MHz with the divider's netlist swapped, each variant drawn by the generator and extracted by ``signoff extract``; those runs were not kept.
 
