@@ -7,9 +7,6 @@ from tiaro.circuit import Block, Instance
 from tiaro.views import cell_layout, latch_layout
 from tiaro.views.draw import Canvas
 
-OUTPUTS = ["d_ip", "d_in", "d_qp", "d_qn"]
-LABELS = ["m", "mb", "s", "sb", "nref", "pref", "pbias"]
-
 RESTORE_EDGES = {"p": "left", "n": "left", "nbias": "left", "dp": "right", "dn": "right"}
 BIAS_EDGES = {port: "left" for port in lo.BIAS_PORTS if port not in ("vdd", "vss")}
 
@@ -18,7 +15,7 @@ LEFT_COLUMNS = ["s", "m", "mb", "pbias", "nref", "ckn", "vss", "ckp"]
 RIGHT_COLUMNS = ["sb", "m", "mb", "s", "nref"]
 # Metal3 tracks across the latches over their shared vdd rail, bottom up
 BUS = ["mb", "s", "sb", "m"]
-# outputs stand two pitches from each other and from their neighbours, to halve their coupling
+# outputs stand two pitches from each other and from their neighbours, to cut their coupling
 SPREAD = 2
 # the latch pins taken on each edge; nbias and pbias cross the latch in poly and are taken on the left
 LATCH_LEFT = ["q", "db", "ck", "nbias", "pbias"]
@@ -39,18 +36,16 @@ class Placed:
     def box(self) -> kdb.Box:
         return self.canvas.bbox().transformed(self.trans)
 
-    def pin(self, port: str, side: str | None = None) -> tuple[str, kdb.Box]:
-        """The layer and box of a port's pin, on the given edge of the placed cell if it has one there."""
+    def pin(self, port: str, side: str) -> tuple[str, kdb.Box]:
+        """The layer and box of a port's pin on the given edge of the placed cell."""
         outline = self.box()
         found = []
         for name, layer, shape in self.canvas.pins:
             shape = shape.transformed(self.trans)
-            if name != port:
-                continue
-            if side is None or (shape.left == outline.left if side == "left" else shape.right == outline.right):
+            if name == port and (shape.left == outline.left if side == "left" else shape.right == outline.right):
                 found.append((layer, shape))
         if len(found) != 1:
-            raise ValueError(f"{self.instance.name}: no single pin {port}" + (f" on the {side} edge" if side else ""))
+            raise ValueError(f"{self.instance.name}: no single pin {port} on the {side} edge")
         return found[0]
 
 
@@ -59,8 +54,8 @@ def draw(kit, block: Block) -> Canvas:
     its restore cell to the right.
 
     Pins taken from a latch's edge drop to Metal2 columns in the channel on that side; the four outputs
-    cross the latches on Metal3 tracks over the shared vdd rail, every output on one track of the same
-    length, and each clock crosses on Metal3 over the latch that takes it on its right edge.
+    cross the latches on Metal3 tracks over the shared vdd rail, every output on one track of about the
+    same length, and each clock crosses on Metal3 over the latch that takes it on its right edge.
     """
     instances = _check(block)
     grid = cell_layout.Pitches.of(kit)
@@ -205,18 +200,17 @@ def draw(kit, block: Block) -> Canvas:
         pair = {port: item.pin(port, "right") for port in ("dp", "dn")}
         upper = max(pair, key=lambda port: pair[port][1].center().y)
         for port, (layer, box) in pair.items():
-            y = box.center().y
-            # the upper one moves up, away from the bias cell that may reach under the lower row
-            shifted = y + (SPREAD_OUT if port == upper else 0)
-            x = box.right + (1 if port == upper else 2) * grid.tight
-            _track(canvas, grid, box.left + grid.overhang, x, y)
-            if shifted != y:
+            y, half, start = box.center().y, box.height() // 2, box.left
+            if port == upper:
+                # the upper one moves up, away from the bias cell that may reach under the lower row
+                x = box.right + grid.tight
+                _track(canvas, grid, box.left + grid.overhang, x, y)
                 _via(canvas, grid, "metal2", "metal3", x, y)
-                _via(canvas, grid, "metal2", "metal3", x, shifted)
-                canvas.box("metal2", x - grid.wire // 2, min(y, shifted), x + grid.wire // 2, max(y, shifted))
-            canvas.box(layer, x - grid.overhang, shifted - box.height() // 2, width, shifted + box.height() // 2)
-            canvas.pin(layer, item.instance.nets[port], width - box.width(), shifted - box.height() // 2, width,
-                       shifted + box.height() // 2)
+                _via(canvas, grid, "metal2", "metal3", x, y + SPREAD_OUT)
+                canvas.box("metal2", x - grid.wire // 2, y, x + grid.wire // 2, y + SPREAD_OUT)
+                y, start = y + SPREAD_OUT, x - grid.overhang
+            canvas.box(layer, start, y - half, width, y + half)
+            canvas.pin(layer, item.instance.nets[port], width - box.width(), y - half, width, y + half)
 
     # labels
     for net in ("m", "mb", "s", "sb"):
