@@ -208,7 +208,7 @@ At 300 cycles the leak is within 0.04 dB and the offsets within 0.4 % of the 150
 Results
 -------
 
-The extracted figures below are from ``signoff run signoff/mixer_sg13g2.toml -v`` on the repaired core (AMD EPYC host, 8 processors, 02:44 UTC), whose spec check took 51 s of wall time for the three corners run side by side, and 52 s for the whole run. The schematic row is from ``signoff sim signoff/mixer_sg13g2.toml lo_leak --corner tt --schematic`` at 600 cycles, and the first-layout rows from ``signoff run signoff/mixer_sg13g2.toml --only spec,goals -v -j 2`` at 600 cycles on the layout of commit f0f01ab. lo_power_uw is at each corner's own supply (1.08 V at ss_hot, 1.32 V at ff_cold).
+The "repaired" rows below are from ``signoff run signoff/mixer_sg13g2.toml -v`` on the repaired core at the 0.85 um sizing (AMD EPYC host, 8 processors, 02:44 UTC), whose spec check took 51 s of wall time for the three corners run side by side, and 52 s for the whole run. The "resized" rows are from ``signoff run signoff/mixer_sg13g2.toml`` on the same layout at the 0.4 um sizing of the LO path budget (sizing equations notes), on 2026-12-22 on the same host, whose spec check, with the start-up runs beside the leak runs, took 111 s. The schematic row is from ``signoff sim signoff/mixer_sg13g2.toml lo_leak --corner tt --schematic`` at 600 cycles, and the first-layout rows from ``signoff run signoff/mixer_sg13g2.toml --only spec,goals -v -j 2`` at 600 cycles on the layout of commit f0f01ab. lo_power_uw is at each corner's own supply (1.08 V at ss_hot, 1.32 V at ff_cold).
 
 ============  =========  ===========  ==============  ==============  ===========
 layout        corner     lo_leak_dbm  bb_offset_i_mv  bb_offset_q_mv  lo_power_uw
@@ -220,11 +220,14 @@ first         ff_cold    -33.832      -4.6377         -10.241         1003.6
 repaired      tt         -93.481      0.10327         0.11173         364.03
 repaired      ss_hot     -97.070      0.11059         0.09512         284.91
 repaired      ff_cold    -89.262      0.08867         0.12311         457.53
+resized       tt         -100.16      0.05822         0.09176         250.42
+resized       ss_hot     -101.85      0.04382         0.06100         197.71
+resized       ff_cold    -98.553      0.06912         0.12351         311.96
 ============  =========  ===========  ==============  ==============  ===========
 
-The repaired core meets the -60 dBm goal with 29 dB to spare at its worst corner (ff_cold), against a 26 dB miss on the first layout. The schematic shows neither leak nor offset, so what remains comes from the extracted layout.
+The repaired core meets the -60 dBm goal with 29 dB to spare at its worst corner (ff_cold), and 38 dB at the 0.4 um sizing, against a 26 dB miss on the first layout. The schematic shows neither leak nor offset, so what remains comes from the extracted layout.
 
-At tt the schematic draws 247.7 uW of LO power, 0.7 % under the 249.5 uW that C V^2 f gives for the switch gates in ``designs/sg13g2.toml``, and the extracted core 116.4 uW more. The extraction's own accounting of the LO wiring (mixer core notes) is 142.7 uW. A run of the same bench at tt on the extracted netlist with its twelve transistors removed, so that the LO sources drive the wiring alone, drew 146.7 uW, 2.8 % above that accounting. The devices differ between the two netlists: Magic gives one transistor per finger with ``pre_layout=0``, while the schematic has one multi-finger device per switch with the models' default layout estimate (``pre_layout=1``). The schematic with ``pre_layout=0`` added to every switch drew 173.8 uW at 300 cycles. The device share of the extracted core's power was not separated further.
+At tt the schematic of the 0.85 um sizing draws 247.7 uW of LO power, 0.7 % under the 249.5 uW that C V^2 f gives for its switch gates, and the extracted core 116.4 uW more. At the 0.4 um sizing the extracted core draws 250.4 uW at tt against 118.8 uW of switch gates and 142.2 uW of wiring by C V^2 f, 261.0 uW, 4 % above the bench. The extraction's own accounting of the LO wiring (mixer core notes) is 142.7 uW. A run of the same bench at tt on the extracted netlist with its twelve transistors removed, so that the LO sources drive the wiring alone, drew 146.7 uW, 2.8 % above that accounting. The devices differ between the two netlists: Magic gives one transistor per finger with ``pre_layout=0``, while the schematic has one multi-finger device per switch with the models' default layout estimate (``pre_layout=1``). The schematic with ``pre_layout=0`` added to every switch drew 173.8 uW at 300 cycles. The device share of the extracted core's power was not separated further.
 
 Start-up bench
 ==============
@@ -289,6 +292,23 @@ extracted  ss_hot       none            \-                    \-              \-
 extracted  ff_cold      10.66           17.15                 0.476 to 0.531  1.373
 extracted  slow_cold    none            \-                    \-              \-
 =========  ===========  ==============  ====================  ==============  ===========
+
+At the 0.4 um sizing of the LO path budget (narrower last driver stage, 1.5 / 2.99 um), from ``signoff run signoff/mixer_sg13g2.toml`` on 2026-12-22 (extracted) and from the start-up runs of the divider study with ``--tail schematic``, read by ``python -m tiaro.measure startup`` from the run folders because that study ended early (divider study notes):
+
+=========  ===========  ==============  ====================  ==============  ===========
+view       corner       startup_cycles  quadrature_error_deg  duty            swing_min_v
+=========  ===========  ==============  ====================  ==============  ===========
+schematic  tt           10.17           20.72                 0.434 to 0.498  1.261
+schematic  ss_hot       none            \-                    \-              \-
+schematic  ff_cold      12.41           12.50                 0.474 to 0.508  1.386
+schematic  slow_cold    none            \-                    \-              \-
+extracted  tt           14.99           14.54                 0.423 to 0.512  1.249
+extracted  ss_hot       none            \-                    \-              \-
+extracted  ff_cold      10.64           13.03                 0.477 to 0.523  1.378
+extracted  slow_cold    none            \-                    \-              \-
+=========  ===========  ==============  ====================  ==============  ===========
+
+With the schematic divider the narrower drivers run all four phases at ss_hot, but lo_qn rises 0.917 LO periods after lo_ip instead of 0.75, so the phases are not in order within the reader's tolerance; at slow_cold lo_qn stays at 0.44 V.
 
 The goals hold at tt and ff_cold. At ss_hot and slow_cold the extracted divider does not divide: its latch outputs carry about 10.5 fF of wiring each and swing 0.13 to 0.36 V, and the restore stage does not switch (LO divider notes). With the schematic divider the chain does not start there either, because the extracted drivers leave ``lo_qn`` low although their input ``d_qn`` swings from 0 to 0.98 V. The quadrature error of about 17 degrees comes from the drivers' extracted layout. The two goals stand in signoff/pending.
 

@@ -60,23 +60,25 @@ It needs ``signoff`` on the path, since it extracts its cells itself (``build/di
 Results
 -------
 
-Extracted, ``.venv/bin/python -m tiaro.studies.divider --jobs 6`` started 2026-12-22T15:46 UTC: 49 ngspice runs in 289 s of wall time on an AMD EPYC host with 8 cores. The tail candidate is the drawn design.
+Extracted, ``.venv/bin/python -m tiaro.studies.divider --jobs 6`` started 2026-12-22T16:53 UTC on the 0.4 um sizing of the LO path budget (sizing equations notes): 49 ngspice runs in 292 s of wall time on an AMD EPYC host with 8 cores. The tail candidate is the drawn design.
 
 ==================================  ================  ==============  ================  ==============  ==============
 figure                              tt                ss_hot          ff_cold           slow_cold       fast_hot
 ==================================  ================  ==============  ================  ==============  ==============
 tail divides from ``.ic``           no (lo_in stuck)  no              yes               no              no
-tail start-up, LO cycles            16.0              none            10.7              none            none
+tail start-up, LO cycles            16.0              none            10.6              none            none
 tail highest 2xLO, MHz              none              none            6727 (+37.9 %)    none            none
-tail quadrature error, deg          \-                \-              +17.10            \-              \-
-tail duty                           \-                \-              0.484 to 0.547    \-              \-
-tail least swing, V                 \-                \-              1.374             \-              \-
+tail quadrature error, deg          \-                \-              +12.94            \-              \-
+tail duty                           \-                \-              0.486 to 0.539    \-              \-
+tail least swing, V                 \-                \-              1.379             \-              \-
 notail divides from ``.ic``         no                no              no                no              no
 ==================================  ================  ==============  ================  ==============  ==============
 
-The tail master regenerates from 10 mV in 264 ps at ff_cold and 2.9 ns at fast_hot, where it holds. The notail candidate neither divides nor starts at any condition. Power at 1.2 V, divider and drivers (divider alone): 1.853 mW (1.373) at tt with three phases running, 0.942 mW (0.942) at ss_1v2 with none, 2.389 mW (1.673) at ff_1v2 dividing; the notail candidate 0.789, 0.604 and 1.216 mW, dividing at none. The 2xLO input capacitance is 23 to 24 fF per pin.
+The tail master regenerates from 10 mV in 264 ps at ff_cold and 2.9 ns at fast_hot, where it holds. The notail candidate neither divides nor starts at any condition. Power at 1.2 V, the divider and the drivers' supply (divider alone): 1.761 mW (1.372) at tt with three phases running, 0.942 mW (0.942) at ss_1v2 with none, 2.206 mW (1.671) at ff_1v2 dividing; the notail candidate 0.789, 0.604 and 1.225 mW, dividing at none. The 2xLO input capacitance is 23 to 24 fF per pin. The run at the 0.85 um sizing (started 2026-12-22T15:46 UTC, 289 s) gave the same verdicts, start-up counts and margin, a quadrature error of +17.10 deg at ff_cold, and 1.853 mW (1.373) at tt and 2.389 mW (1.673) at ff_1v2.
 
-Schematic divider, ``.venv/bin/python -m tiaro.studies.divider --jobs 6 --tail schematic --candidate tail --output build/divider_study_schematic`` started 2026-12-22T15:55 UTC: 76 runs in 200 s on the same host.
+Power split at tt, from the same run's split (a schematic divider with a supply per group of its cells, the extracted input cell, drivers and core), in mW: reference and bias cell 0.103, latches 0.350, restore cells 0.764, drivers 0.277, switch gates 0.115, LO wiring 0.137, total 1.746.
+
+Schematic divider at the 0.85 um sizing, ``.venv/bin/python -m tiaro.studies.divider --jobs 6 --tail schematic --candidate tail --output build/divider_study_schematic`` started 2026-12-22T15:55 UTC: 76 runs in 200 s on the same host.
 
 ==================================  ================  ==============  ================  ==============  ==============
 figure                              tt                ss_hot          ff_cold           slow_cold       fast_hot
@@ -91,6 +93,8 @@ least swing, V                      1.253             \-              1.380     
 
 The half-step run at tt divides at 5659 MHz and not at 5801 MHz, so the margin holds within one sweep step. At ss_hot and slow_cold three phases run and lo_qn stays low: a probe of the ss_hot steady deck with the drivers' inputs saved found d_qn swinging from 0 to 0.98 V and lo_qn reaching only 0.31 V, so there the extracted drivers fail, not the divider. The quadrature errors of 17 to 25 degrees come from the drivers' extracted layout as well; with schematic drivers the earlier form of the study found less than 0.9 degrees (its notes at commit a641720).
 
-Power split at tt on the schematic divider with the extracted input cell, drivers and core, in mW: reference and bias cell 0.103, latches 0.351, restore cells 0.766, drivers 0.336, switch gates 0.237, LO wiring 0.123, total 1.915. The restore cells, at twice their first current, take 40 % of the path.
+At the 0.85 um sizing the split at tt read reference and bias cell 0.103, latches 0.351, restore cells 0.766, drivers 0.336, switch gates 0.237, LO wiring 0.123, total 1.915 mW; the restore cells, at twice their first current, take 40 % of the path.
 
-The divider's power per process corner in ``designs/sg13g2_divider_power.toml`` is from the extracted run: 1.373 mW at tt, 0.942 mW at ss and 1.673 mW at ff at 1.2 V, marked as dividing at ff only.
+The same schematic run at the 0.4 um sizing (run after the extracted run above, 295 s) ended with "the sweep still divides within 40 steps": at ff_cold the schematic divider with the narrower drivers still divides at 13.1 GHz, the sweep's last step, and the study stops rather than report a margin it did not bound, so it wrote no tables. Its start-up runs, read one by one with ``python -m tiaro.measure startup``, are in the bench notes (start-up bench).
+
+The divider's power per process corner in ``designs/sg13g2_divider_power.toml`` is from the extracted run: 1.372 mW at tt, 0.942 mW at ss and 1.671 mW at ff at 1.2 V, marked as dividing at ff only. Only a run of the extracted divider writes the file (``--tail schematic`` leaves it alone), since the sizing's budget is the extracted divider's.

@@ -28,24 +28,22 @@ Signal ports end in a Metal3 pin on the left or right edge, the side given by th
 
 The drivers' inputs face the divider on the left and their outputs the mixer core on the right. The chains stand side by side, ip, in, qp, qn, so every input track crosses the chains to its left and every output track those to its right.
 
-As drawn from the present sizing the cell is 12.65 um by 7.70 um (97.4 um2), and Magic's extraction gives 29.0 fF of wiring capacitance in all. The load that the wiring adds per net, to the supplies plus to other signals:
+As drawn from the present sizing (0.5 / 1 um, then 1.5 / 2.99 um) the cell is 10.61 um by 8.555 um (90.8 um2), and Magic's extraction in ``signoff run`` gives 24.4 fF of wiring capacitance in all. The load that the wiring adds per net, to the supplies plus to other signals:
 
 ========  ========  ==========
 net       supplies  signals
 ========  ========  ==========
-d_ip      0.56 fF   1.05 fF
-d_in      0.55 fF   1.79 fF
-d_qp      0.55 fF   3.43 fF
-d_qn      0.47 fF   5.42 fF
-lo_ip     0.89 fF   6.01 fF
-lo_in     1.06 fF   3.12 fF
-lo_qp     0.92 fF   3.17 fF
-lo_qn     0.89 fF   1.85 fF
+d_ip      0.63 fF   1.16 fF
+d_in      0.61 fF   1.70 fF
+d_qp      0.63 fF   2.84 fF
+d_qn      0.53 fF   4.68 fF
+lo_ip     0.74 fF   4.78 fF
+lo_in     0.88 fF   2.57 fF
+lo_qp     0.78 fF   1.97 fF
+lo_qn     0.87 fF   1.23 fF
 ========  ========  ==========
 
-The phases are not loaded alike: the chain on the left carries the longest output track and the one on the right the longest input track. Whether the skew this gives matters for the phase error row is for the quadrature bench to show.
-
-The PMOS of the second stage has 3.67 um over three fingers, which is 1.2233 um a finger; the layout draws fingers on the 5 nm grid, 1.225 um, so the drawn device is 3.675 um wide.
+The phases are not loaded alike: the chain on the left carries the longest output track and the one on the right the longest input track. d_qn couples 1.54 fF to lo_ip and 1.38 fF to d_qp, its anti-phase, and lo_ip 1.39 fF to lo_in. At the 0.85 um sizing (1.83 / 3.67 um last stage) the cell was 12.65 um by 7.70 um with 29.0 fF of wiring.
 
 Using the generator
 -------------------

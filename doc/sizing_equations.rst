@@ -38,7 +38,7 @@ Equations
 
 A branch of the AND mixer is an rf-side switch (width W1) in series with an output-side switch (W2), once in each mixer half, so its resistance is R = (R1 + R2) / 2. Every LO phase drives one rf-side and two output-side gates. The differential capacitance per output is Cs + 2 Cd, which with one unit to vss and four units across each pair is nine units.
 
-The LO path power is the sum of C V^2 f over the four phases, each carrying its switch gates, its wiring and the inputs and outputs of its driver stages, plus the divider's own power. The drivers are inverter chains that grow by a fanout of about four from a fixed first stage.
+The LO path power is the sum of C V^2 f over the four phases, each carrying its switch gates, its wiring, the outputs of its driver stages and the inputs of all but the first, plus the divider's measured power, which holds the first inputs since the divider drives them. The drivers are inverter chains that grow by a fanout of about four from a fixed first stage.
 
 The baseband pole comes from a harmonic model of the four-path mixer with quarter-period windows. Exactly one branch conducts at a time, so the switch resistance adds to the source network's Thevenin impedance Zs. The excited baseband mode couples to the LO harmonics k = 1, -3, 5, -7 and so on, and charges each node with the admittance
 
@@ -102,33 +102,78 @@ The LO power reads 8 to 12 % low, because C V^2 f counts neither the drivers' sh
 
 Each equation is also held to a hand calculation in ``tests/test_equations.py``: the L-section elements for 50 to 300 ohm (7.293 nH, 486.2 fF), |S11| of one third for a load twice or half the matched one, the input impedance R / (1 - 8 / pi^2) and gain 20 log10(4 sqrt 2 / pi) = 5.11 dB of a mixer driven from a stiff source, the time constant 4 (Rs + R) C from a resistive source, C V^2 f, and the branch, gate and capacitor sums of a known core.
 
-First sizing
-------------
+Sizing
+------
 
-The targets are written in ``tiaro/size.py`` (``TARGETS``). The LO power row is 1 mW at 1.2 V. Of this, 10 % is kept as margin and 0.30 mW is allowed for the divider and its input stage, as the current-mode latch probes of the divider issue suggest. Each LO phase carries the power-equivalent wiring capacitance of the extracted core, 10.15 fF, which ``designs/sg13g2_lo_wiring.toml`` holds (see the LO wiring section of the mixer core notes). The switches, the drivers and the wiring may therefore draw 0.45 mW at tt.
+The targets are written in ``tiaro/size.py`` (``TARGETS``). ``make sizing`` runs ``python -m tiaro.size sg13g2``, which reads the device data, the extracted LO wiring per phase of the core (``designs/sg13g2_lo_wiring.toml``, mixer core notes) and the divider's measured power per process corner (``designs/sg13g2_divider_power.toml``, divider study notes), and writes ``designs/sg13g2.toml``.
 
-1. The rf-side and output-side switches have 6 and 4 fingers (a ratio of 1.5 against the least-resistance ratio of sqrt 2) at the minimum length. The finger width is the largest, in 0.05 um steps, for which the switch gates, the drivers and the wiring fit the 0.45 mW.
-2. The capacitor unit is the smallest, in 0.05 um steps, for which the suppression of a 44 MHz blocker against the 1 MHz tone is at least 21.5 dB (20 dB and 1.5 dB of margin for the model's long time constants) at all three corners, with the network matched at tt and then held. The corner reducer picks the worst corner. The in-band droop at 1 MHz must stay under 1 dB and the pin-referred gain above -3 dB.
+1. The rf-side and output-side switches have 6 and 4 fingers (a ratio of 1.5 against the least-resistance ratio of sqrt 2) at the minimum length. Every finger width from 0.3 to 4.8 um in 0.05 um steps is a candidate.
+2. For each finger the capacitor unit is the smallest, in 0.05 um steps, for which the suppression of a 44 MHz blocker against the 1 MHz tone is at least 21.5 dB (20 dB and 1.5 dB of margin for the model's long time constants) and the pin-referred gain at least -3 dB at all three corners, with the network matched at tt within the loaded Q of 5 and then held. A finger stays a candidate if the droop at 1 MHz then holds too. The corner reducer picks the worst corner of each figure.
+3. The drivers taper from a fixed first stage (0.5 / 1 um) by a fanout of about four to the phase's switch gates and extracted wiring.
+4. The LO path power of each candidate is evaluated at the three process corners (tt at 27 C, ss at 85 C, ff at -40 C), all at the 1.2 V of the power row: the switch gates, the driver stages and the wiring as C V^2 f with that corner's device data (``tiaro.budget``), and the divider as its study measured it at that condition. The drivers' first inputs are left out, because the divider drives them and its measured power holds them. The budget is the row's 1 mW less 10 % of margin, 0.9 mW, at the worst of the three corners.
+5. The sizing takes the widest finger whose path fits the budget at its worst corner. If none fits, it takes the candidate whose worst corner draws least, writes the shortfall into the sizing file's second line and prints it.
 
-==============================  ==================  ===================
-item                            value               sizing key
-==============================  ==================  ===================
-length                          0.13 um             length_um
-finger width                    0.85 um             finger_width_um
-switches                        5.1 um and 3.4 um   first_fingers, second_fingers
-total switch width              47.6 um
-capacitor unit                  39.5 um square      unit_cap_side_um
-capacitor area                  18723 um2
-drivers (N / P)                 0.5 / 1 um, then 1.83 / 3.66 um
-match                           14.597 nH, 257.55 fF, Q 4.48
-==============================  ==================  ===================
+The device data of ss and ff are characterised at 1.08 V and 1.32 V. Their gate and drain charge per volt is used at 1.2 V; the budget's test holds the supply of the C V^2 f terms at 1.2 V.
 
-==========  =========  =======  ===========  ==========  =========  =======
-corner      R (ohm)    C (pF)   tau (ns)     supp. (dB)  gain (dB)  S11 (dB)
-==========  =========  =======  ===========  ==========  =========  =======
-tt          175.2      21.13    54.0         23.41       5.37       -129.9
-ss_hot      251.5      23.24    71.4         25.65       5.22       -17.1
-ff_cold     136.7      19.02    43.4         21.53       5.48       -20.1
-==========  =========  =======  ===========  ==========  =========  =======
+Droop target
+~~~~~~~~~~~~
 
-The predicted LO power at tt is 0.25 mW in the switch gates (17.8 fF per phase), 0.19 mW in the drivers (13.8 fF per phase), 0.14 mW in the extracted wiring and 0.30 mW of divider allowance, 0.89 mW in all. The power proof suggests that the drivers draw about 10 % more. The model's gain and S11 are those of ideal windows and an ideal network, and the tones bench will replace them. The optimiser will trade the switch width against the out-of-band IIP3 row, which the equations do not predict.
+The first sizing held the response at 1 MHz within 1 dB of that at 1 kHz. This target is the project's, not a row of the specification, and it was what stopped the switch width first: with narrower switches the least capacitor for the suppression (or, below about 0.7 um fingers, for a match within Q 5) puts the baseband pole near 1 MHz, and at ss_hot the droop grows to 2 to 5 dB. The target is now 3 dB: the baseband's -3 dB corner at or above the in-channel tone at every corner.
+
+- The conversion gain row is defined on the 1 MHz tone, so the droop to 1 MHz is already inside the figure that the row gates; the predicted worst gain of the new sizing is 3.54 dB at ss_hot against the row's -3 dB.
+- Paper IV of *Receiver Front-Ends in CMOS with Ultra-Low Power Consumption* receives Bluetooth Low Energy, GFSK at 1 Mbps in channels 2 MHz apart (section II), whose signal spans about 0.5 MHz at baseband, and its mixer-first front-end measured a -3 dB bandwidth of 1.15 MHz (section V). A first-order pole at 1 MHz holds 0.5 MHz flat within 1 dB, the in-channel flatness the old target asked for, and the baseband amplifier and channel filter follow the mixer.
+- The tilt moves the two tones of a GFSK channel by unequal amounts, which a limiter or discriminator ignores and a matched filter sees as a loss of a few tenths of a dB. Below 3 dB the candidates at 0.3 and 0.35 um fingers (3.8 and 4.9 dB at ss_hot) stay out.
+
+Result
+~~~~~~
+
+The divider study's power at 1.2 V (extracted divider, ``python -m tiaro.studies.divider --jobs 6``, started 2026-12-22T16:53 UTC) is 1.372 mW at tt, 0.942 mW at ss and 1.671 mW at ff, marked as dividing at ff only. It exceeds the 0.9 mW budget at tt and ff before any switch is driven, so no candidate fits, and the sizing takes the one of least path power: 0.4 um fingers. Predicted LO path power from ``designs/sg13g2.toml``, in mW:
+
+==========  ============  =======  ======  =======  =====  ======
+corner      switch gates  drivers  wiring  divider  total  budget
+==========  ============  =======  ======  =======  =====  ======
+tt          0.119         0.137    0.142   1.372    1.770  0.9
+ss          0.110         0.132    0.142   0.942    1.326  0.9
+ff          0.128         0.142    0.142   1.671    2.083  0.9
+==========  ============  =======  ======  =======  =====  ======
+
+For the row to hold with this path at ff, the divider may draw at most 0.49 mW there.
+
+The same study measured 2.206 mW at ff for the divider and the drivers' supply together, which feeds the drivers, the switch gates and the core's wiring: against the prediction the path's three C V^2 f terms read 0.413 mW and the study 0.535 mW, 23 % less, and the total 5.6 % less. The study's split run at tt (a schematic divider with a supply per group of cells, the extracted input cell, drivers and core) put the switch gates at 0.115 mW against 0.119 predicted and the core's wiring at 0.137 against 0.142, and the drivers at 0.277 mW against 0.137: the driver term leaves out the drivers' own extracted wiring (24.4 fF in the cell) and their short-circuit current on the restore stage's slow edges. The budget's margin of 10 % does not cover this; the shortfall stands as predicted.
+
+Old and new sizing, predicted by the harmonic model:
+
+==============================  ================================  ================================
+item                            before                            now
+==============================  ================================  ================================
+finger width                    0.85 um                           0.4 um
+switches (6 and 4 fingers)      5.1 um and 3.4 um                 2.4 um and 1.6 um
+total switch width              47.6 um                           22.4 um
+capacitor unit                  39.5 um square                    57.25 um square
+capacitor area                  18723 um2                         39331 um2
+drivers (N / P)                 0.5 / 1 um, then 1.83 / 3.66 um   0.5 / 1 um, then 1.5 / 2.99 um
+match                           14.597 nH, 257.55 fF, Q 4.48      16.290 nH, 201.53 fF, Q 5.00
+gain at tt, worst               5.37 dB, 5.22 dB (ss_hot)         4.58 dB, 3.54 dB (ss_hot)
+suppression, worst              21.53 dB (ff_cold)                30.86 dB (ff_cold)
+droop at 1 MHz, worst           0.09 dB (ss_hot)                  2.94 dB (ss_hot)
+path less divider at ff         0.583 mW                          0.413 mW
+==============================  ================================  ================================
+
+Per corner, now:
+
+==========  =========  =======  ===========  ==========  =========  =======  =========
+corner      R (ohm)    C (pF)   tau (ns)     supp. (dB)  gain (dB)  S11 (dB)  droop (dB)
+==========  =========  =======  ===========  ==========  =========  =======  =========
+tt          382.8      44.35    175.5        31.95       4.58       -127.2   1.07
+ss_hot      564.7      48.79    234.6        32.67       3.54       -25.6    2.94
+ff_cold     291.8      39.92    138.8        30.86       5.00       -32.1    0.06
+==========  =========  =======  ===========  ==========  =========  =======  =========
+
+Below 0.7 um fingers the match, not the suppression, sets the capacitor: the mixer's input impedance at carrier plus 1 MHz rises with the switch resistance, and only a larger capacitor brings it low enough for an L-section of Q 5 from 50 ohm. The capacitor area therefore doubles for 0.17 mW less path power at ff, and the core's area moves further from the area stretch row (mixer core notes). The narrower switches lower the gain by 0.8 dB at tt and raise the suppression by 9 dB; the equations predict neither the out-of-band IIP3 nor the noise figure, which the higher branch resistance degrades, and the twotone and noise benches will measure them.
+
+The model's gain and S11 are those of ideal windows and an ideal network, and the tones bench will replace them. The optimiser will trade the switch width against the out-of-band IIP3 row.
+
+Tests
+~~~~~
+
+``tests/test_budget.py`` holds the per-corner switch gate term at ff to a hand calculation (4 x 14 um x 1.607 fF/um x 1.44 V^2 x 2.44 GHz = 316.2 uW, within 2 %) and the wiring term to 1.2 V rather than the corner's 1.32 V; the worst corner in both orders and at each of the three corners; a total 0.1 uW past and inside the budget; and the power file missing, without a corner, with a garbled or negative power, without a temperature or a verdict, or with a bad date. ``tests/test_size.py`` holds the committed sizing to the generator, the rows and Q of the chosen sizing, every narrower finger missing a row, the choice of the widest fitting and of the least power in both orders of the candidates, and a power file at the wrong supply or temperature.

@@ -159,9 +159,14 @@ def test_branch_resistance_gates_and_capacitors_by_hand(typical):
 def test_lo_power_adds_four_phases(typical):
     sizing = MixerSizing(length_um=0.13, finger_width_um=1.2, first_fingers=6, second_fingers=4,
                          unit_cap_side_um=40.0, shunt_units=1, pair_units=4)
-    driver = equations.Driver((equations.Stage(2.0, 4.0, 0.13, 2, 4),))
+    first, second = equations.Stage(0.5, 1.0, 0.13), equations.Stage(2.0, 4.0, 0.13, 2, 4)
+    driver = equations.Driver((first, second))
     parts = equations.lo_power(typical, sizing, driver, 10e-15, LO, 1.2, divider_w=0.3e-3)
-    per_phase = (equations.phase_gate_capacitance(typical, sizing) + 10e-15 + driver.own_capacitance(typical))
+    # the divider drives the first stage's input and its power holds it
+    stages = first.output_capacitance(typical) + second.input_capacitance(typical) + second.output_capacitance(typical)
+    assert driver.charged_capacitance(typical) == pytest.approx(stages, rel=1e-12)
+    assert equations.Driver(()).charged_capacitance(typical) == 0
+    per_phase = equations.phase_gate_capacitance(typical, sizing) + 10e-15 + stages
     assert parts["total"] == pytest.approx(4 * per_phase * 1.44 * LO + 0.3e-3, rel=1e-12)
     assert parts["wiring"] == pytest.approx(4 * 351.36e-6 / 10, rel=1e-9)
 

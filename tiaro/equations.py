@@ -247,6 +247,13 @@ class Driver:
         """Every stage's input and output, all charged from vdd once per cycle."""
         return sum(stage.input_capacitance(devices) + stage.output_capacitance(devices) for stage in self.stages)
 
+    def charged_capacitance(self, devices: CornerDevices) -> float:
+        """What the chain's own stages charge: every output and every input but the first, which the stage ahead
+        of the chain drives."""
+        if not self.stages:
+            return 0.0
+        return self.own_capacitance(devices) - self.stages[0].input_capacitance(devices)
+
 
 def taper(devices: CornerDevices, load: float, first_nmos_um: float, p_ratio: float, length_um: float,
           fanout: float, finger_um: float) -> Driver:
@@ -276,12 +283,13 @@ def switched_power(capacitance: float, vdd: float, frequency: float) -> float:
 
 def lo_power(devices: CornerDevices, sizing: MixerSizing, driver: Driver, wire_per_phase: float,
              lo_hz: float, vdd: float | None = None, divider_w: float = 0.0) -> dict[str, float]:
-    """LO path power split by load, in W."""
+    """LO path power split by load, in W. The drivers' first inputs are left to the divider, which drives them
+    and whose power divider_w holds."""
     vdd = devices.vdd if vdd is None else vdd
     parts = {
         "switch_gates": PHASES * switched_power(phase_gate_capacitance(devices, sizing), vdd, lo_hz),
         "wiring": PHASES * switched_power(wire_per_phase, vdd, lo_hz),
-        "drivers": PHASES * switched_power(driver.own_capacitance(devices), vdd, lo_hz),
+        "drivers": PHASES * switched_power(driver.charged_capacitance(devices), vdd, lo_hz),
         "divider": divider_w,
     }
     parts["total"] = sum(parts.values())

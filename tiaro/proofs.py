@@ -278,8 +278,7 @@ def power_predicted(case: MixerCase) -> float:
     ideal sources charge."""
     kit, data = kits.load(case.kit), _devices(case.kit)
     chain = driver(case)
-    per_phase = (equations.phase_gate_capacitance(data, case.sizing) + chain.own_capacitance(data)
-                 - chain.stages[0].input_capacitance(data))
+    per_phase = equations.phase_gate_capacitance(data, case.sizing) + chain.charged_capacitance(data)
     return equations.PHASES * equations.switched_power(per_phase, data.vdd, kit.carrier_hz)
 
 

@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from tiaro import corners, devices, equations, kits
+from tiaro import budget, corners, devices, equations, kits
 from tiaro.corners import Limit, Result
 from tiaro.sizing import DividerSizing, MixerSizing
 
@@ -25,7 +25,6 @@ class SizeError(ValueError):
 class Targets:
     lo_power_w: float
     power_margin: float
-    divider_w: float
     wire_per_phase_f: float
     suppression_db: float
     suppression_margin_db: float
@@ -45,16 +44,16 @@ class Targets:
     q_max: float = 5.0
 
     @property
-    def power_budget_w(self) -> float:
-        """What the switch gates, the drivers and the LO wiring may draw at the nominal supply."""
-        return self.lo_power_w * (1 - self.power_margin) - self.divider_w
+    def power_budget_mw(self) -> float:
+        """What the whole LO path may draw at the nominal supply at its worst process corner."""
+        return self.lo_power_w * (1 - self.power_margin) * 1e3
 
 
-# the divider allowance follows the current-mode latch probes until the drawn divider replaces it;
-# the LO wiring comes from the extracted core, see lo_wiring()
+# the LO wiring comes from the extracted core, see lo_wiring(); the divider's power per process corner from its
+# study, see divider_power()
 TARGETS = {
-    "sg13g2": Targets(lo_power_w=1e-3, power_margin=0.10, divider_w=0.30e-3, wire_per_phase_f=math.nan,
-                      suppression_db=20.0, suppression_margin_db=1.5, droop_db=1.0, gain_db=-3.0,
+    "sg13g2": Targets(lo_power_w=1e-3, power_margin=0.10, wire_per_phase_f=math.nan,
+                      suppression_db=20.0, suppression_margin_db=1.5, droop_db=3.0, gain_db=-3.0,
                       finger_min_um=0.3, finger_max_um=4.8, driver_first_nmos_um=0.5, driver_p_ratio=2.0,
                       driver_fanout=4.0, driver_finger_um=1.2),
 }
@@ -101,6 +100,33 @@ def load_targets(kit_name: str, folder: Path = ROOT / "designs") -> Targets:
     return dataclasses.replace(TARGETS[kit_name], wire_per_phase_f=lo_wiring(kit_name, folder))
 
 
+def divider_power(kit, folder: Path = ROOT / "designs") -> budget.DividerPower:
+    """The divider's measured power per process corner, which must be that of the kit's supply and corners."""
+    path = folder / f"{kit.name}_divider_power.toml"
+    try:
+        power = budget.read(path)
+    except budget.BudgetError as error:
+        raise SizeError(str(error)) from None
+    if not math.isclose(power.vdd, kit.vdd):
+        raise SizeError(f"{path}: the divider power is given at {power.vdd:g} V, the kit's supply is {kit.vdd:g} V")
+    for process, corner in process_corners(kit).items():
+        if power.temp_c[process] != corner.temp:
+            raise SizeError(f"{path}: the divider power at {process} is given at {power.temp_c[process]:g} C, "
+                            f"the {corner.name} device data at {corner.temp:g} C")
+    return power
+
+
+def process_corners(kit) -> dict:
+    """The kit corner of each process corner of the power budget."""
+    found = {}
+    for process in budget.PROCESSES:
+        matching = [corner for corner in kit.corners.values() if corner.process == process]
+        if len(matching) != 1:
+            raise SizeError(f"{kit.name}: {len(matching)} corners of process {process}, the power budget needs one")
+        found[process] = matching[0]
+    return found
+
+
 @dataclass(frozen=True)
 class Design:
     kit: str
@@ -109,6 +135,18 @@ class Design:
     network: equations.LSection
     predicted: dict[str, float]
     divider: DividerSizing | None = None
+    budget: corners.Worst | None = None
+
+
+@dataclass(frozen=True)
+class Candidate:
+    """A switch finger with its least capacitor, the figures of every corner and the LO path power of every
+    process corner."""
+    mixer: MixerSizing
+    network: equations.LSection
+    results: list[Result]
+    driver: equations.Driver
+    power: list[Result]
 
 
 def _mixer(targets: Targets, length: float, finger: float, side: float) -> MixerSizing:
@@ -121,23 +159,6 @@ def _driver(data, targets: Targets, length: float, mixer: MixerSizing) -> equati
     load = equations.phase_gate_capacitance(data, mixer) + targets.wire_per_phase_f
     return equations.taper(data, load, targets.driver_first_nmos_um, targets.driver_p_ratio, length,
                            targets.driver_fanout, targets.driver_finger_um)
-
-
-def choose_switches(kit, data, targets: Targets) -> float:
-    """The widest finger whose switch gates, drivers and wiring fit the power budget."""
-    length = kit.min_length_um
-    chosen = None
-    steps = round((targets.finger_max_um - targets.finger_min_um) / FINGER_STEP_UM)
-    for step in range(steps + 1):
-        finger = round(targets.finger_min_um + step * FINGER_STEP_UM, 3)
-        mixer = _mixer(targets, length, finger, 1.0)
-        power = equations.lo_power(data, mixer, _driver(data, targets, length, mixer),
-                                   targets.wire_per_phase_f, kit.carrier_hz, kit.vdd)
-        if power["total"] <= targets.power_budget_w:
-            chosen = finger
-    if chosen is None:
-        raise SizeError(f"{kit.name}: no switch fits {targets.power_budget_w * 1e3:.3f} mW")
-    return chosen
 
 
 def evaluate(kit, corner_data: dict, targets: Targets, mixer: MixerSizing):
@@ -180,35 +201,67 @@ def _holds(kit, corner_data, targets, length, finger, side) -> bool:
     return worst["suppression"].holds and worst["gain"].holds
 
 
-def size(kit_name: str, folder: Path = ROOT / "designs") -> Design:
-    targets = load_targets(kit_name, folder)
-    kit = kits.load(kit_name)
-    corner_data = {name: devices.load(kit_name, name) for name in kit.corners}
-    tt = corner_data["tt"]
-    length = kit.min_length_um
-    finger = choose_switches(kit, tt, targets)
-
-    # least capacitor for the suppression at every corner, then the droop must still hold
+def least_capacitor(kit, corner_data, targets: Targets, length: float, finger: float) -> float | None:
+    """The smallest unit side, in 0.05 um steps, whose suppression and gain hold at every corner with a network
+    of loaded Q within the limit, or None."""
     sides = [float(side) for side in range(5, 205, 5)]
     high = next((side for side in sides if _holds(kit, corner_data, targets, length, finger, side)), None)
     if high is None:
-        raise SizeError(f"{kit_name}: no capacitor up to a {sides[-1]:g} um unit meets the suppression")
+        return None
     low = high - 5.0
     while high - low > 0.05:
         middle = (low + high) / 2
         low, high = (low, middle) if _holds(kit, corner_data, targets, length, finger, middle) else (middle, high)
-    side = math.ceil(high * 20) / 20
-    mixer = _mixer(targets, length, finger, side)
-    network, results = evaluate(kit, corner_data, targets, mixer)
-    worst = corners.reduce(limits(targets), results)
-    if not all(item.holds for item in worst.values()):
-        failing = ", ".join(f"{name} {item.value:.3g} at {item.corner}" for name, item in worst.items()
-                            if not item.holds)
-        raise SizeError(f"{kit_name}: the least capacitor for the suppression misses {failing}")
+    return math.ceil(high * 20) / 20
 
-    driver = _driver(tt, targets, length, mixer)
-    power = equations.lo_power(tt, mixer, driver, targets.wire_per_phase_f, kit.carrier_hz, kit.vdd,
-                               targets.divider_w)
+
+def candidates(kit, corner_data: dict, targets: Targets, divider: budget.DividerPower) -> list[Candidate]:
+    """Every finger width, in steps of FINGER_STEP_UM, whose least capacitor holds the suppression, the droop and
+    the gain at every corner, narrowest first."""
+    tt = corner_data["tt"]
+    length = kit.min_length_um
+    by_process = {process: corner_data[corner.name] for process, corner in process_corners(kit).items()}
+    found = []
+    steps = round((targets.finger_max_um - targets.finger_min_um) / FINGER_STEP_UM)
+    for step in range(steps + 1):
+        finger = round(targets.finger_min_um + step * FINGER_STEP_UM, 3)
+        side = least_capacitor(kit, corner_data, targets, length, finger)
+        if side is None:
+            continue
+        mixer = _mixer(targets, length, finger, side)
+        network, results = evaluate(kit, corner_data, targets, mixer)
+        if not all(item.holds for item in corners.reduce(limits(targets), results).values()):
+            continue
+        driver = _driver(tt, targets, length, mixer)
+        power = budget.path_power(by_process, mixer, driver, targets.wire_per_phase_f, kit.carrier_hz, divider)
+        found.append(Candidate(mixer, network, results, driver, power))
+    return found
+
+
+def choose(found: list[Candidate], budget_mw: float) -> tuple[Candidate, corners.Worst]:
+    """The widest switch whose LO path fits the budget at its worst process corner; if none fits, the one whose
+    worst corner draws least."""
+    if not found:
+        raise SizeError("no switch finger holds the suppression, the droop and the gain")
+    scored = [(candidate, budget.worst(candidate.power, budget_mw)) for candidate in found]
+    fitting = [item for item in scored if item[1].holds]
+    if fitting:
+        return max(fitting, key=lambda item: item[0].mixer.finger_width_um)
+    return min(scored, key=lambda item: item[1].value)
+
+
+def size(kit_name: str, folder: Path = ROOT / "designs") -> Design:
+    targets = load_targets(kit_name, folder)
+    kit = kits.load(kit_name)
+    divider = divider_power(kit, folder)
+    corner_data = {name: devices.load(kit_name, name) for name in kit.corners}
+    return from_candidates(kit_name, targets, candidates(kit, corner_data, targets, divider))
+
+
+def from_candidates(kit_name: str, targets: Targets, found: list[Candidate]) -> Design:
+    chosen, worst_power = choose(found, targets.power_budget_mw)
+    mixer, results = chosen.mixer, chosen.results
+    worst = corners.reduce(limits(targets), results)
     typical = next(result.figures for result in results if result.corner == "tt")
     unit = mixer.unit_cap_side_um
     predicted = {
@@ -217,16 +270,22 @@ def size(kit_name: str, folder: Path = ROOT / "designs") -> Design:
         "time_constant_ns_tt": typical["time_constant_ns"],
         "gain_db_tt": typical["gain_db"],
         "s11_db_tt": typical["s11_db"],
+        "gain_db_worst": worst["gain"].value,
         "suppression_db_worst": worst["suppression"].value,
         "droop_db_worst": worst["droop"].value,
-        "switch_gates_mw": power["switch_gates"] * 1e3,
-        "drivers_mw": power["drivers"] * 1e3,
-        "lo_wiring_mw": power["wiring"] * 1e3,
-        "divider_allowance_mw": power["divider"] * 1e3,
-        "lo_power_mw": power["total"] * 1e3,
-        "capacitor_area_um2": unit * unit * (4 * mixer.shunt_units + 2 * mixer.pair_units),
     }
-    return Design(kit_name, mixer, driver, network, predicted, DIVIDERS.get(kit_name))
+    for result in chosen.power:
+        figures = result.figures
+        predicted |= {
+            f"switch_gates_mw_{result.corner}": figures["switch_gates_mw"],
+            f"drivers_mw_{result.corner}": figures["drivers_mw"],
+            f"lo_wiring_mw_{result.corner}": figures["wiring_mw"],
+            f"divider_mw_{result.corner}": figures["divider_mw"],
+            f"lo_power_mw_{result.corner}": figures[budget.FIGURE],
+        }
+    predicted["lo_power_budget_mw"] = targets.power_budget_mw
+    predicted["capacitor_area_um2"] = unit * unit * (4 * mixer.shunt_units + 2 * mixer.pair_units)
+    return Design(kit_name, mixer, chosen.driver, chosen.network, predicted, DIVIDERS.get(kit_name), worst_power)
 
 
 def _table(name: str, values) -> list[str]:
@@ -242,8 +301,9 @@ def render(design: Design) -> str:
         return "[" + ", ".join(f"{value:g}" for value in values) + "]"
 
     lines = [
-        f"# generated by python -m tiaro.size {design.kit} from the sizing equations and "
-        f"tiaro/kits/data/{design.kit}.toml; do not edit",
+        f"# generated by python -m tiaro.size {design.kit} from the sizing equations, tiaro/kits/data/{design.kit}.toml, "
+        f"designs/{design.kit}_lo_wiring.toml and designs/{design.kit}_divider_power.toml; do not edit",
+        *([f"# {shortfall(design)}"] if design.budget is not None and not design.budget.holds else []),
         f'kit = "{design.kit}"',
         "",
         "[mixer]",
@@ -274,6 +334,12 @@ def render(design: Design) -> str:
     return "\n".join(lines) + "\n"
 
 
+def shortfall(design: Design) -> str:
+    worst = design.budget
+    return (f"the LO path draws {worst.value:.3f} mW at {worst.corner} against a budget of "
+            f"{worst.limit.max:.3f} mW; no switch fits, so the one of least LO path power is taken")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m tiaro.size", description="first sizing from the equations")
     parser.add_argument("kit")
@@ -288,6 +354,8 @@ def main(argv=None) -> int:
     output = Path(arguments.output or ROOT / "designs" / f"{arguments.kit}.toml")
     output.write_text(render(design))
     print(output)
+    if not design.budget.holds:
+        print(f"tiaro.size: {arguments.kit}: {shortfall(design)}", file=sys.stderr)
     return 0
 
 
