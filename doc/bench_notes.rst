@@ -293,24 +293,24 @@ extracted  ff_cold      10.66           17.15                 0.476 to 0.531  1.
 extracted  slow_cold    none            \-                    \-              \-
 =========  ===========  ==============  ====================  ==============  ===========
 
-At the 0.4 um sizing of the LO path budget (narrower last driver stage, 1.5 / 2.99 um), from ``signoff run signoff/mixer_sg13g2.toml`` on 2026-12-22 (extracted) and from the start-up runs of the divider study with ``--tail schematic``, read by ``python -m tiaro.measure startup`` from the run folders because that study ended early (divider study notes):
+At the 0.85 um sizing the goals held at tt and ff_cold. At ss_hot and slow_cold the extracted divider does not divide: its latch outputs carry about 10.5 fF of wiring each and swing 0.13 to 0.36 V, and the restore stage does not switch (LO divider notes). With the schematic divider the chain does not start there either, because the extracted drivers leave ``lo_qn`` low although their input ``d_qn`` swings from 0 to 0.98 V. The quadrature error of about 17 degrees comes from the drivers' extracted layout. The two goals stand in signoff/pending.
+
+At the 0.4 um sizing of the LO path budget (last driver stage 1.5 / 2.99 um) with the drivers' chains stacked one per row (LO drivers notes), from ``signoff run signoff/mixer_sg13g2.toml`` on 2026-12-22 (extracted; spec check 118 s on the same host) and from the start-up runs of the divider study with ``--tail schematic`` started 17:26 UTC (schematic):
 
 =========  ===========  ==============  ====================  ==============  ===========
 view       corner       startup_cycles  quadrature_error_deg  duty            swing_min_v
 =========  ===========  ==============  ====================  ==============  ===========
-schematic  tt           10.17           20.72                 0.434 to 0.498  1.261
-schematic  ss_hot       none            \-                    \-              \-
-schematic  ff_cold      12.41           12.50                 0.474 to 0.508  1.386
-schematic  slow_cold    none            \-                    \-              \-
-extracted  tt           14.99           14.54                 0.423 to 0.512  1.249
+schematic  tt           9.59            +0.88                 0.500 to 0.503  1.261
+schematic  ss_hot       15.04           -1.44                 0.468 to 0.474  1.116
+schematic  ff_cold      12.92           +0.66                 0.511           1.382
+schematic  slow_cold    13.53           -1.43                 0.448 to 0.456  1.134
+extracted  tt           14.95           -3.51                 0.496 to 0.514  1.253
 extracted  ss_hot       none            \-                    \-              \-
-extracted  ff_cold      10.64           13.03                 0.477 to 0.523  1.378
+extracted  ff_cold      10.61           -1.71                 0.499 to 0.523  1.374
 extracted  slow_cold    none            \-                    \-              \-
 =========  ===========  ==============  ====================  ==============  ===========
 
-With the schematic divider the narrower drivers run all four phases at ss_hot, but lo_qn rises 0.917 LO periods after lo_ip instead of 0.75, so the phases are not in order within the reader's tolerance; at slow_cold lo_qn stays at 0.44 V.
-
-The goals hold at tt and ff_cold. At ss_hot and slow_cold the extracted divider does not divide: its latch outputs carry about 10.5 fF of wiring each and swing 0.13 to 0.36 V, and the restore stage does not switch (LO divider notes). With the schematic divider the chain does not start there either, because the extracted drivers leave ``lo_qn`` low although their input ``d_qn`` swings from 0 to 0.98 V. The quadrature error of about 17 degrees comes from the drivers' extracted layout. The two goals stand in signoff/pending.
+With the schematic divider the chain now starts at all four conditions within 16 cycles, so the drivers no longer stop it; the extracted divider still does not divide at ss_hot and slow_cold. The quadrature error of the extracted chain fell from 17.4 to 3.5 degrees at tt.
 
 Without the reference's start-up device the reference stays at zero current after release (``tests/test_reference.py``, on a copy patched by ``tests/faults/no_reference_startup.patch``); as a ``[[fault]]`` of the goals it waits until the goals hold at all four conditions.
 

@@ -168,7 +168,7 @@ Fourth review
      - The divider's 0.4 mW allowance was a tt figure. At the current that the margin at ss_hot needs, a beta multiplier whose current rises 2.0 times from ss_hot puts the two latches at about 0.61 mW at ff and -40 C, and with the drivers, gates and wiring the LO path reaches 1.05 to 1.35 mW.
      - high
      - Partly taken. The reference's resistor is a PMOS in triode like the latch loads, so that its current follows the load's resistance; its gate is on vss, because with the gate on the load line the reference and the load loop had a second operating point at a third of the current. Its current spreads 1.83 times from ss_hot (5.16 uA) to ff at -40 C and 1.2 V (9.45 uA), against the reviewer's 2.0, in runs of the deck of ``tiaro.studies.reference`` at each condition. The divider's power per process corner stands in ``designs/sg13g2_divider_power.toml`` for the sizing; with the restore stage at twice its first current the divider draws 1.373 mW at tt and 1.673 mW at ff at 1.2 V after extraction, so the lo_power row is out of reach until the divider is redrawn.
-     - the reference current against its hand calculation (``tests/test_reference.py``); the lo_power row at three corners after extraction (``mixer_sg13g2:spec:lo_power``); the sizing on the measured divider power, not done yet
+     - the reference current against its hand calculation (``tests/test_reference.py``); the lo_power row at three corners after extraction (``mixer_sg13g2:spec:lo_power``); the sizing's budget at tt, ss and ff on the measured divider power (``tiaro.budget``, ``tests/test_budget.py``): no switch fits it, and the sizing takes the least path power, 0.4 um fingers (sizing equations notes)
    * - R14
      - A beta multiplier with no start-up device comes up from a supply ramp in ngspice because its operating point finds the conducting state, although the zero-current state is stable, so a ramp bench that forces only the latch outputs equal cannot fail it.
      - medium

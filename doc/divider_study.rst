@@ -60,23 +60,23 @@ It needs ``signoff`` on the path, since it extracts its cells itself (``build/di
 Results
 -------
 
-Extracted, ``.venv/bin/python -m tiaro.studies.divider --jobs 6`` started 2026-12-22T16:53 UTC on the 0.4 um sizing of the LO path budget (sizing equations notes): 49 ngspice runs in 292 s of wall time on an AMD EPYC host with 8 cores. The tail candidate is the drawn design.
+Extracted, ``.venv/bin/python -m tiaro.studies.divider --jobs 7`` started 2026-12-22T17:37 UTC on the 0.4 um sizing of the LO path budget (sizing equations notes) with the stacked drivers (LO drivers notes): 52 ngspice runs in 327 s of wall time on an AMD EPYC host with 8 cores. The tail candidate is the drawn design.
 
 ==================================  ================  ==============  ================  ==============  ==============
 figure                              tt                ss_hot          ff_cold           slow_cold       fast_hot
 ==================================  ================  ==============  ================  ==============  ==============
 tail divides from ``.ic``           no (lo_in stuck)  no              yes               no              no
-tail start-up, LO cycles            16.0              none            10.6              none            none
+tail start-up, LO cycles            14.9              none            10.6              none            none
 tail highest 2xLO, MHz              none              none            6727 (+37.9 %)    none            none
-tail quadrature error, deg          \-                \-              +12.94            \-              \-
-tail duty                           \-                \-              0.486 to 0.539    \-              \-
-tail least swing, V                 \-                \-              1.379             \-              \-
+tail quadrature error, deg          \-                \-              -1.71             \-              \-
+tail duty                           \-                \-              0.513 to 0.538    \-              \-
+tail least swing, V                 \-                \-              1.375             \-              \-
 notail divides from ``.ic``         no                no              no                no              no
 ==================================  ================  ==============  ================  ==============  ==============
 
-The tail master regenerates from 10 mV in 264 ps at ff_cold and 2.9 ns at fast_hot, where it holds. The notail candidate neither divides nor starts at any condition. Power at 1.2 V, the divider and the drivers' supply (divider alone): 1.761 mW (1.372) at tt with three phases running, 0.942 mW (0.942) at ss_1v2 with none, 2.206 mW (1.671) at ff_1v2 dividing; the notail candidate 0.789, 0.604 and 1.225 mW, dividing at none. The 2xLO input capacitance is 23 to 24 fF per pin. The run at the 0.85 um sizing (started 2026-12-22T15:46 UTC, 289 s) gave the same verdicts, start-up counts and margin, a quadrature error of +17.10 deg at ff_cold, and 1.853 mW (1.373) at tt and 2.389 mW (1.673) at ff_1v2.
+The tail master regenerates from 10 mV in 264 ps at ff_cold and 2.9 ns at fast_hot, where it holds. The notail candidate neither divides nor starts at any condition. Power at 1.2 V, the divider and the drivers' supply (divider alone): 1.735 mW (1.348) at tt with three phases running, 0.942 mW (0.942) at ss_1v2 with none, 2.113 mW (1.629) at ff_1v2 dividing. The 2xLO input capacitance is 23 to 24 fF per pin. Two earlier runs gave the same verdicts and margin: at the 0.85 um sizing (started 15:46 UTC, 289 s) a quadrature error of +17.10 deg at ff_cold and 1.853 mW (1.373) at tt and 2.389 mW (1.673) at ff_1v2; at the 0.4 um sizing with the drivers' chains side by side (started 16:53 UTC, 292 s) +12.94 deg, 1.761 mW (1.372) and 2.206 mW (1.671).
 
-Power split at tt, from the same run's split (a schematic divider with a supply per group of its cells, the extracted input cell, drivers and core), in mW: reference and bias cell 0.103, latches 0.350, restore cells 0.764, drivers 0.277, switch gates 0.115, LO wiring 0.137, total 1.746.
+Power split at tt, from the same run's split (a schematic divider with a supply per group of its cells, the extracted input cell, drivers and core), in mW: reference and bias cell 0.103, latches 0.350, restore cells 0.718, drivers 0.226, switch gates 0.116, LO wiring 0.138, total 1.651; with the drivers' chains side by side the restore cells read 0.764 and the drivers 0.277.
 
 Schematic divider at the 0.85 um sizing, ``.venv/bin/python -m tiaro.studies.divider --jobs 6 --tail schematic --candidate tail --output build/divider_study_schematic`` started 2026-12-22T15:55 UTC: 76 runs in 200 s on the same host.
 
@@ -95,6 +95,21 @@ The half-step run at tt divides at 5659 MHz and not at 5801 MHz, so the margin h
 
 At the 0.85 um sizing the split at tt read reference and bias cell 0.103, latches 0.351, restore cells 0.766, drivers 0.336, switch gates 0.237, LO wiring 0.123, total 1.915 mW; the restore cells, at twice their first current, take 40 % of the path.
 
-The same schematic run at the 0.4 um sizing (run after the extracted run above, 295 s) ended with "the sweep still divides within 40 steps": at ff_cold the schematic divider with the narrower drivers still divides at 13.1 GHz, the sweep's last step, and the study stops rather than report a margin it did not bound, so it wrote no tables. Its start-up runs, read one by one with ``python -m tiaro.measure startup``, are in the bench notes (start-up bench).
+Schematic divider at the 0.4 um sizing with the stacked drivers (LO drivers notes), the same command started 2026-12-22T17:26 UTC: 136 runs in 417 s on the same host with 7 jobs.
 
-The divider's power per process corner in ``designs/sg13g2_divider_power.toml`` is from the extracted run: 1.372 mW at tt, 0.942 mW at ss and 1.671 mW at ff at 1.2 V, marked as dividing at ff only. Only a run of the extracted divider writes the file (``--tail schematic`` leaves it alone), since the sizing's budget is the extracted divider's.
+==================================  ================  ==============  ================  ==============  ==============
+figure                              tt                ss_hot          ff_cold           slow_cold       fast_hot
+==================================  ================  ==============  ================  ==============  ==============
+divides from ``.ic``                yes               yes             yes               yes             yes
+start-up, LO cycles                 9.6               15.0            12.9              13.5            11.1
+highest 2xLO, MHz                   9273 (+90.0 %)    6094 (+24.9 %)  12784 (+162.0 %)  6403 (+31.2 %)  7611 (+56.0 %)
+quadrature error, deg               -1.01             -1.61           +0.69             -2.25           -0.98
+duty                                0.506 to 0.508    0.478 to 0.483  0.514             0.453 to 0.461  0.510 to 0.512
+least swing, V                      1.261             1.119           1.384             1.134           1.129
+==================================  ================  ==============  ================  ==============  ==============
+
+With the stacked drivers the schematic divider divides, starts and keeps its margin at all five conditions, and the quadrature error falls from 17 to 25 degrees to at most 2.25 degrees, so the failure at ss_hot and slow_cold and the error were the drivers' side-by-side layout. The half-step run at tt divides at 9273 MHz and not at 9505 MHz. The master regenerates from 10 mV in 189 ps at ff_cold and 338 ps at fast_hot. Power at 1.2 V, divider and drivers' supply (divider alone): 1.651 mW (1.171) at tt, 1.485 (1.016) at ss_1v2 and 1.846 (1.356) at ff_1v2, all dividing; split at tt: reference and bias cell 0.103, latches 0.350, restore cells 0.718, drivers 0.226, switch gates 0.116, LO wiring 0.138. The 2xLO input capacitance is 11.7 to 12.7 fF per pin.
+
+An earlier run of this command at the 0.4 um sizing, before the drivers were restacked, stopped with "the sweep still divides within 40 steps": at ff_cold the last step allowed (13.1 GHz) failed once, and the plan asked for a second failing step beyond the limit. A single failure at the last step now ends the sweep, since it bounds the margin (``tests/test_divider_study.py``).
+
+The divider's power per process corner in ``designs/sg13g2_divider_power.toml`` is from the extracted run: 1.348 mW at tt, 0.942 mW at ss and 1.629 mW at ff at 1.2 V, marked as dividing at ff only. Only a run of the extracted divider writes the file (``--tail schematic`` leaves it alone), since the sizing's budget is the extracted divider's.

@@ -97,19 +97,19 @@ The cell figures come from signoff's extraction of each sub-cell alone; the divi
 Extracted behaviour
 -------------------
 
-The divider study (``python -m tiaro.studies.divider --jobs 6``, 49 ngspice runs, 289 s on AMD EPYC, started 2026-12-22T15:46 UTC; divider study notes) gives for the drawn divider, with the extracted input cell, drivers and core:
+The divider study (``python -m tiaro.studies.divider --jobs 7``, 52 ngspice runs, 327 s on AMD EPYC, started 2026-12-22T17:37 UTC; divider study notes) gives for the drawn divider, with the extracted input cell, the stacked drivers and the core of the 0.4 um sizing:
 
 ===========  ========================  =================  ====================  ==================
 condition    divides from ``.ic``      start-up, cycles   highest 2xLO, MHz     power at 1.2 V
 ===========  ========================  =================  ====================  ==================
-tt           three phases of four      16.0               none                  1.853 mW (divider 1.373)
+tt           three phases of four      14.9               none                  1.735 mW (divider 1.348)
 ss_hot       no                        none               none                  0.942 mW at ss_1v2, no division
-ff_cold      yes                       10.7               6727 (+37.9 %)        2.389 mW at ff_1v2 (divider 1.673)
+ff_cold      yes                       10.6               6727 (+37.9 %)        2.113 mW at ff_1v2 (divider 1.629)
 slow_cold    no                        none               none                  \-
 fast_hot     no                        none               none                  \-
 ===========  ========================  =================  ====================  ==================
 
-At ff_cold the quadrature error at the switch gates is +17.1 degrees, the duty 0.484 to 0.547 and the least swing 1.374 V. The quadrature error comes from the drivers' extracted layout, as the run with the schematic divider shows (divider study notes), and is left to the drivers' repair.
+At ff_cold the quadrature error at the switch gates is -1.71 degrees, the duty 0.513 to 0.538 and the least swing 1.375 V. With the drivers' chains side by side (the run of 15:46 UTC at the 0.85 um sizing) the same figures were +17.1 degrees, 0.484 to 0.547 and 1.374 V, 1.853 mW (1.373) at tt and 2.389 mW (1.673) at ff_1v2; that error came from the drivers' layout, which is now stacked (LO drivers notes). With the schematic divider and the stacked drivers the chain divides at all five conditions with 24.9 % of margin at ss_hot and 31.2 % at slow_cold (divider study notes), so the extracted divider alone fails at the slow conditions.
 
 Three attempts were made in this work and are recorded here with their figures. Apart from the study runs named above, they come from scratch runs of the study's steady deck at 4880 MHz with the divider's netlist swapped, each variant drawn by the generator and extracted by ``signoff extract``; those runs were not kept.
 

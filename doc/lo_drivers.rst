@@ -1,7 +1,7 @@
 LO drivers and the cell layout
 ==============================
 
-The LO drivers ``tiaro_lo_drivers`` buffer the four divider outputs onto the mixer core's LO inputs. They are built from the ``[drivers]`` table of ``designs/sg13g2.toml`` by ``tiaro.lo.drivers`` and drawn by the generic cell layout ``tiaro/views/cell_layout.py``. The LEF is committed in ``lef/sg13g2/`` and the cell is signed off with the core in ``signoff/mixer_sg13g2.toml``.
+The LO drivers ``tiaro_lo_drivers`` buffer the four divider outputs onto the mixer core's LO inputs. They are built from the ``[drivers]`` table of ``designs/sg13g2.toml`` by ``tiaro.lo.drivers``, one instance of the chain cell ``tiaro_lo_chain`` per phase; the chain is drawn by the generic cell layout ``tiaro/views/cell_layout.py`` and the four are stacked by ``tiaro/views/drivers_layout.py``. The LEF is committed in ``lef/sg13g2/`` and the cell is signed off with the core in ``signoff/mixer_sg13g2.toml``.
 
 Ports
 -----
@@ -15,7 +15,7 @@ vdd                      supply     upper rail, NWell tie and PMOS sources
 vss                      supply     lower rail, substrate tie and NMOS sources
 =======================  =========  ================================================
 
-Each phase has its own chain of inverters, stage k with ``nmos_um[k]`` over ``nmos_fingers[k]`` fingers and ``pmos_um[k]`` over ``pmos_fingers[k]``. The devices are ``n_<phase><stage>`` and ``p_<phase><stage>``, and the net between stages k and k+1 is ``<phase><k>``. With an even number of stages ``lo_ip`` follows ``d_ip``; with an odd number the chain of ``lo_ip`` takes ``d_in``, so that each output stays in phase with the input of its name.
+Each phase has its own instance ``chain_<phase>`` of ``tiaro_lo_chain`` (ports a, y, vdd, vss), whose stage k has ``nmos_um[k]`` over ``nmos_fingers[k]`` fingers and ``pmos_um[k]`` over ``pmos_fingers[k]``. The devices are ``n<stage>`` and ``p<stage>``, and the net between stages k and k+1 is ``x<k>``. With an even number of stages ``lo_ip`` follows ``d_ip``; with an odd number the chain of ``lo_ip`` takes ``d_in``, so that each output stays in phase with the input of its name.
 
 Layout
 ------
@@ -26,24 +26,24 @@ Sources and drains on a row's own rail are strapped to it in Metal1. Every other
 
 Signal ports end in a Metal3 pin on the left or right edge, the side given by the caller or else the nearer one; the rails are Metal1 pins over the full width. The prBoundary is the extent of the drawing.
 
-The drivers' inputs face the divider on the left and their outputs the mixer core on the right. The chains stand side by side, ip, in, qp, qn, so every input track crosses the chains to its left and every output track those to its right.
+The drivers' inputs face the divider on the left and their outputs the mixer core on the right. The chain cell is drawn once, with a on its left edge and y on its right, and ``drivers_layout`` stacks its four instances bottom up in the order qn, in, qp, ip, the order of the core's LO lines from the bottom, every other one mirrored so that neighbours share a rail. Each chain's input and output stay in its own row, so no signal track crosses another chain, and no two anti-phase chains are neighbours. Full-width Metal1 rails carry the vdd and vss pins, a Metal2 strap per supply at each side joins them, and each chain's Metal3 pins are carried out over the straps to the cell's edges.
 
-As drawn from the present sizing (0.5 / 1 um, then 1.5 / 2.99 um) the cell is 10.61 um by 8.555 um (90.8 um2), and Magic's extraction in ``signoff run`` gives 24.4 fF of wiring capacitance in all. The load that the wiring adds per net, to the supplies plus to other signals:
+As drawn from the present sizing (0.5 / 1 um, then 1.5 / 2.99 um) the cell is 7.00 um by 26.48 um (185.4 um2), and Magic's extraction in ``signoff run`` gives 33.0 fF of wiring capacitance in all, most of it inside the chains and on the rails. The load that the wiring adds per net, to the supplies plus to other signals (of which about 0.5 fF is to the chain's own first-stage output):
 
 ========  ========  ==========
 net       supplies  signals
 ========  ========  ==========
-d_ip      0.63 fF   1.16 fF
-d_in      0.61 fF   1.70 fF
-d_qp      0.63 fF   2.84 fF
-d_qn      0.53 fF   4.68 fF
-lo_ip     0.74 fF   4.78 fF
-lo_in     0.88 fF   2.57 fF
-lo_qp     0.78 fF   1.97 fF
-lo_qn     0.87 fF   1.23 fF
+d_ip      0.79 fF   0.55 fF
+d_in      0.94 fF   0.57 fF
+d_qp      0.94 fF   0.57 fF
+d_qn      0.79 fF   0.55 fF
+lo_ip     1.03 fF   0.54 fF
+lo_in     1.11 fF   0.57 fF
+lo_qp     1.11 fF   0.57 fF
+lo_qn     1.03 fF   0.54 fF
 ========  ========  ==========
 
-The phases are not loaded alike: the chain on the left carries the longest output track and the one on the right the longest input track. d_qn couples 1.54 fF to lo_ip and 1.38 fF to d_qp, its anti-phase, and lo_ip 1.39 fF to lo_in. At the 0.85 um sizing (1.83 / 3.67 um last stage) the cell was 12.65 um by 7.70 um with 29.0 fF of wiring.
+No two phases couple by more than 0.03 fF. The cell drawn before, with the chains side by side in the order ip, in, qp, qn in one two-row cell (10.61 um by 8.555 um at this sizing, 24.4 fF), put up to 5.2 fF on d_qn, 1.54 fF of it to lo_ip and 1.38 fF to its anti-phase d_qp, and 1.39 fF between lo_ip and lo_in.
 
 Using the generator
 -------------------

@@ -127,19 +127,19 @@ The first sizing held the response at 1 MHz within 1 dB of that at 1 kHz. This t
 Result
 ~~~~~~
 
-The divider study's power at 1.2 V (extracted divider, ``python -m tiaro.studies.divider --jobs 6``, started 2026-12-22T16:53 UTC) is 1.372 mW at tt, 0.942 mW at ss and 1.671 mW at ff, marked as dividing at ff only. It exceeds the 0.9 mW budget at tt and ff before any switch is driven, so no candidate fits, and the sizing takes the one of least path power: 0.4 um fingers. Predicted LO path power from ``designs/sg13g2.toml``, in mW:
+The divider study's power at 1.2 V (extracted divider with the stacked drivers of the LO drivers notes, ``python -m tiaro.studies.divider --jobs 7``, started 2026-12-22T17:37 UTC) is 1.348 mW at tt, 0.942 mW at ss and 1.629 mW at ff, marked as dividing at ff only. It exceeds the 0.9 mW budget at tt and ff before any switch is driven, so no candidate fits, and the sizing takes the one of least path power: 0.4 um fingers. Predicted LO path power from ``designs/sg13g2.toml``, in mW:
 
 ==========  ============  =======  ======  =======  =====  ======
 corner      switch gates  drivers  wiring  divider  total  budget
 ==========  ============  =======  ======  =======  =====  ======
-tt          0.119         0.137    0.142   1.372    1.770  0.9
+tt          0.119         0.137    0.142   1.348    1.746  0.9
 ss          0.110         0.132    0.142   0.942    1.326  0.9
-ff          0.128         0.142    0.142   1.671    2.083  0.9
+ff          0.128         0.142    0.142   1.629    2.041  0.9
 ==========  ============  =======  ======  =======  =====  ======
 
 For the row to hold with this path at ff, the divider may draw at most 0.49 mW there.
 
-The same study measured 2.206 mW at ff for the divider and the drivers' supply together, which feeds the drivers, the switch gates and the core's wiring: against the prediction the path's three C V^2 f terms read 0.413 mW and the study 0.535 mW, 23 % less, and the total 5.6 % less. The study's split run at tt (a schematic divider with a supply per group of cells, the extracted input cell, drivers and core) put the switch gates at 0.115 mW against 0.119 predicted and the core's wiring at 0.137 against 0.142, and the drivers at 0.277 mW against 0.137: the driver term leaves out the drivers' own extracted wiring (24.4 fF in the cell) and their short-circuit current on the restore stage's slow edges. The budget's margin of 10 % does not cover this; the shortfall stands as predicted.
+The same study measured 2.113 mW at ff for the divider and the drivers' supply together, which feeds the drivers, the switch gates and the core's wiring: against it the path's three C V^2 f terms read 0.413 mW and the study 0.485 mW, 15 % less, and the total 3.4 % less. The study's split run at tt (a schematic divider with a supply per group of cells, the extracted input cell, drivers and core) put the switch gates at 0.116 mW against 0.119 predicted and the core's wiring at 0.138 against 0.142, and the drivers at 0.226 mW against 0.137: the driver term leaves out the drivers' own extracted wiring (33.0 fF in the cell, most of it inside the chains) and their short-circuit current. With the chains side by side in one row (before they were stacked) the split read 0.277 mW for the drivers and the path at ff 0.535 mW, 23 % above the prediction. The budget's margin of 10 % does not cover the driver term's error; the shortfall stands as predicted.
 
 Old and new sizing, predicted by the harmonic model:
 

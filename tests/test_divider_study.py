@@ -274,6 +274,10 @@ def test_sweep_plan_stops_at_its_limit():
     assert divider.next_steps([True] * 4, 3, 5) == [4, 5]
     with pytest.raises(StudyError, match="still divides within 5 steps"):
         divider.next_steps([True] * 6, 3, 5)
+    # a single failure at the last step allowed bounds the margin
+    assert divider.next_steps([True] * 5 + [False], 3, 5) == []
+    with pytest.raises(StudyError, match="still divides within 5 steps"):
+        divider.next_steps([True] * 4 + [False, True], 3, 5)
 
 
 def test_host_processor_reads_the_model_name(tmp_path):

@@ -7,10 +7,10 @@ import pytest
 from tiaro import build, kits, lo, sizing
 from tiaro.__main__ import main
 from tiaro.circuit import Block, Device
-from tiaro.lo import (BIAS_PORTS, DIVIDER_PORTS, DRIVER_PORTS, INPUT_PORTS, LATCH_OUTPUTS, LATCH_PORTS,
+from tiaro.lo import (BIAS_PORTS, DIVIDER_PORTS, DRIVER_PORTS, DRIVER_ROWS, INPUT_PORTS, LATCH_OUTPUTS, LATCH_PORTS,
                       RESTORE_PORTS, divider, drivers, input_stage)
 from tiaro.mixer import CORE_PORTS, switch_core
-from tiaro.views import cell_layout, divider_layout, input_layout, latch_layout
+from tiaro.views import cell_layout, divider_layout, drivers_layout, input_layout, latch_layout
 
 
 def parse_subcircuit(text: str):
@@ -217,37 +217,75 @@ def pin_shapes(layout, cell, kit) -> list[tuple[str, str, kdb.Box]]:
     return found
 
 
-def test_drivers_netlist_per_stage(driver_views, kit, root):
+def test_drivers_netlist_is_four_chains(driver_views, kit, root):
     output, block = driver_views
     design = sizing.load(root / "designs/sg13g2.toml").drivers
-    name, ports, devices = parse_subcircuit((output / f"{block.name}.spice").read_text())
-    assert name == "tiaro_lo_drivers"
+    netlist = parse_netlist((output / f"{block.name}.spice").read_text())
+    assert set(netlist) == {"tiaro_lo_drivers", "tiaro_lo_chain"}
+    ports, lines = netlist["tiaro_lo_drivers"]
     assert ports == block.ports == DRIVER_PORTS
-    assert len(devices) == 4 * 2 * len(design.nmos_um) == 16
-    for phase in ("ip", "in", "qp", "qn"):
-        node = f"d_{phase}"
-        for stage in (1, 2):
-            output_net = f"lo_{phase}" if stage == 2 else f"{phase}{stage}"
-            for kind, model, rail, widths, fingers in (
-                ("n", kit.nmos, "vss", design.nmos_um, design.nmos_fingers),
-                ("p", kit.pmos, "vdd", design.pmos_um, design.pmos_fingers),
-            ):
-                nets, found_model, sizes = devices[f"{kind}_{phase}{stage}"]
-                assert nets == [output_net, node, rail, rail]
-                assert found_model == model
-                assert micro(sizes["w"]) == pytest.approx(widths[stage - 1], rel=1e-4)
-                assert micro(sizes["l"]) == pytest.approx(design.length_um, rel=1e-4)
-                assert int(sizes["ng"]) == fingers[stage - 1]
-            node = output_net
+    assert [fields for fields in lines] == [
+        [f"Xchain_{phase}", f"d_{phase}", f"lo_{phase}", "vdd", "vss", "tiaro_lo_chain"] for phase in DRIVER_ROWS]
+    ports, lines = netlist["tiaro_lo_chain"]
+    assert ports == lo.CHAIN_PORTS
+    assert len(lines) == 2 * len(design.nmos_um) == 4
+    devices = {fields[0][1:]: fields for fields in lines}
+    node = "a"
+    for stage in (1, 2):
+        output_net = "y" if stage == 2 else f"x{stage}"
+        for kind, model, rail, widths, fingers in (
+            ("n", kit.nmos, "vss", design.nmos_um, design.nmos_fingers),
+            ("p", kit.pmos, "vdd", design.pmos_um, design.pmos_fingers),
+        ):
+            fields = devices[f"{kind}{stage}"]
+            sizes = dict(field.split("=") for field in fields if "=" in field)
+            assert fields[1:6] == [output_net, node, rail, rail, model]
+            assert micro(sizes["w"]) == pytest.approx(widths[stage - 1], rel=1e-4)
+            assert micro(sizes["l"]) == pytest.approx(design.length_um, rel=1e-4)
+            assert int(sizes["ng"]) == fingers[stage - 1]
+        node = output_net
 
 
 def test_odd_chain_takes_the_opposite_phase(kit, root):
     design = sizing.load(root / "designs/sg13g2.toml").drivers
     three = sizing.DriverSizing(0.13, (0.5, 1.0, 2.0), (1.0, 2.0, 4.0), (1, 1, 2), (1, 2, 4))
     block = drivers(kit, three)
-    assert block.device("n_ip1").nets["g"] == "d_in"
-    assert block.device("n_ip3").nets["d"] == "lo_ip"
-    assert drivers(kit, design).device("n_ip1").nets["g"] == "d_ip"
+    nets = {instance.name: instance.nets for instance in block.instances}
+    assert nets["chain_ip"]["a"] == "d_in" and nets["chain_ip"]["y"] == "lo_ip"
+    assert nets["chain_qn"]["a"] == "d_qp" and nets["chain_qn"]["y"] == "lo_qn"
+    assert block.instances[0].block.devices[-1].nets["d"] == "y"
+    assert {instance.nets["a"] for instance in drivers(kit, design).instances} == {"d_ip", "d_in", "d_qp", "d_qn"}
+    assert next(i for i in drivers(kit, design).instances if i.name == "chain_ip").nets["a"] == "d_ip"
+
+
+def test_driver_rows_keep_anti_phases_apart(driver_views, kit):
+    output, block = driver_views
+    layout, cell = read_cell(output / f"{block.name}.gds", block.name)
+    pins = pin_boxes(layout, cell, kit)
+    for prefix in ("d_", "lo_"):
+        rows = sorted((pins[prefix + phase].center().y, phase) for phase in DRIVER_ROWS)
+        assert [phase for _, phase in rows] == DRIVER_ROWS
+        for (_, lower), (_, upper) in zip(rows, rows[1:]):
+            assert lo.OPPOSITE[lower] != upper
+    # each chain's input and output stand in the same row
+    for phase in DRIVER_ROWS:
+        assert abs(pins[f"d_{phase}"].center().y - pins[f"lo_{phase}"].center().y) < 1000
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda block: Block(block.name, block.ports, block.instances[0].block.devices[:1], block.instances),
+     "chain instances and no devices"),
+    (lambda block: Block(block.name, block.ports, [], [
+        dataclasses.replace(block.instances[0], block=dataclasses.replace(block.instances[0].block, name="other")),
+        *block.instances[1:]]), "not one cell"),
+    (lambda block: Block(block.name, block.ports, [], [
+        dataclasses.replace(block.instances[0], nets={**block.instances[0].nets, "vdd": "vss"}),
+        *block.instances[1:]]), "supplies on theirs"),
+])
+def test_drivers_layout_refuses_other_blocks(kit, root, change, says):
+    design = sizing.load(root / "designs/sg13g2.toml").drivers
+    with pytest.raises(ValueError, match=says):
+        drivers_layout.draw(kit, change(drivers(kit, design)))
 
 
 def test_driver_pins_cover_every_port_at_the_edge(driver_views, kit):
@@ -271,11 +309,12 @@ def test_driver_pins_cover_every_port_at_the_edge(driver_views, kit):
 def test_driver_cell_has_its_boundary_and_every_finger(driver_views, kit):
     output, block = driver_views
     layout, cell = read_cell(output / f"{block.name}.gds", block.name)
-    boundary = layer_region(layout, cell, kit, "boundary")
-    assert boundary.count() == 1
-    assert boundary.bbox() == cell.bbox()
+    boundary = top_shapes(cell, layout, kit, "boundary")
+    assert len(boundary) == 1
+    assert boundary[0] == cell.bbox()
     channels = (layer_region(layout, cell, kit, "gatpoly") & layer_region(layout, cell, kit, "activ")).merged()
-    assert channels.count() == sum(device.fingers for device in block.devices)
+    assert channels.count() == sum(device.fingers for instance in block.instances
+                                   for device in instance.block.devices)
     for name in ("metal4", "metal5", "topmetal1"):
         assert layer_region(layout, cell, kit, name).is_empty()
     assert connected_nets(layout, cell, kit) == len(block.nets())

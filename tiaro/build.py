@@ -1,22 +1,16 @@
 import shutil
 import tempfile
-from functools import partial
 from pathlib import Path
 
 from tiaro import kits, lo, sizing
 from tiaro.mixer import switch_core
-from tiaro.views import cell_layout, divider_layout, input_layout, lef, mixer_layout, spice
-
-# the drivers' inputs face the divider on the left, their outputs the mixer core on the right
-DRIVER_SIDES = {port: "left" if port.startswith("d_") else "right"
-                for port in lo.DRIVER_PORTS if port.startswith(("d_", "lo_"))}
-
+from tiaro.views import divider_layout, drivers_layout, input_layout, lef, mixer_layout, spice
 
 def blocks(kit, design):
     """Each block with the function that draws it."""
     found = [(switch_core(kit, design.mixer), mixer_layout.draw)]
     if design.drivers is not None:
-        found.append((lo.drivers(kit, design.drivers), partial(cell_layout.draw, sides=DRIVER_SIDES)))
+        found.append((lo.drivers(kit, design.drivers), drivers_layout.draw))
     if design.divider is not None:
         found.append((lo.divider(kit, design.divider), divider_layout.draw))
         found.append((lo.input_stage(kit, design.divider), input_layout.draw))

@@ -6,23 +6,38 @@ PHASES = ["ip", "in", "qp", "qn"]
 OPPOSITE = {"ip": "in", "in": "ip", "qp": "qn", "qn": "qp"}
 
 
-def drivers(kit, sizing: DriverSizing, name: str = "tiaro_lo_drivers") -> Block:
-    """One inverter chain per LO phase, each stage an n and a p device listed side by side, chain after
-    chain, so that the cell layout stacks every inverter in one column."""
-    stages = len(sizing.nmos_um)
+CHAIN_PORTS = ["a", "y", "vdd", "vss"]
+# rows of the drivers cell bottom up, as the core's LO lines lie top down, so that no two anti-phase chains
+# are neighbours
+DRIVER_ROWS = ["qn", "in", "qp", "ip"]
+
+
+def chain(kit, sizing: DriverSizing, name: str = "tiaro_lo_chain") -> Block:
+    """One LO phase's inverter chain from a to y, each stage an n and a p device listed side by side, so that
+    the cell layout stands every inverter in one column."""
     devices = []
-    for phase in PHASES:
-        # an odd chain inverts, so it takes the opposite phase in
-        node = f"d_{phase}" if stages % 2 == 0 else f"d_{OPPOSITE[phase]}"
-        for stage in range(1, stages + 1):
-            output = f"lo_{phase}" if stage == stages else f"{phase}{stage}"
-            index = stage - 1
-            devices.append(Device(f"n_{phase}{stage}", kit.nmos, sizing.nmos_um[index], sizing.length_um,
-                                  sizing.nmos_fingers[index], {"d": output, "g": node, "s": "vss", "b": "vss"}))
-            devices.append(Device(f"p_{phase}{stage}", kit.pmos, sizing.pmos_um[index], sizing.length_um,
-                                  sizing.pmos_fingers[index], {"d": output, "g": node, "s": "vdd", "b": "vdd"}))
-            node = output
-    return Block(name, list(DRIVER_PORTS), devices)
+    node = "a"
+    stages = len(sizing.nmos_um)
+    for stage in range(1, stages + 1):
+        output = "y" if stage == stages else f"x{stage}"
+        index = stage - 1
+        devices.append(Device(f"n{stage}", kit.nmos, sizing.nmos_um[index], sizing.length_um,
+                              sizing.nmos_fingers[index], {"d": output, "g": node, "s": "vss", "b": "vss"}))
+        devices.append(Device(f"p{stage}", kit.pmos, sizing.pmos_um[index], sizing.length_um,
+                              sizing.pmos_fingers[index], {"d": output, "g": node, "s": "vdd", "b": "vdd"}))
+        node = output
+    return Block(name, list(CHAIN_PORTS), devices)
+
+
+def drivers(kit, sizing: DriverSizing, name: str = "tiaro_lo_drivers") -> Block:
+    """One chain per LO phase, in the order of DRIVER_ROWS; an odd chain inverts, so it takes the opposite
+    phase in."""
+    cell = chain(kit, sizing)
+    odd = len(sizing.nmos_um) % 2 == 1
+    instances = [Instance(f"chain_{phase}", cell, {"a": f"d_{OPPOSITE[phase] if odd else phase}",
+                                                   "y": f"lo_{phase}", "vdd": "vdd", "vss": "vss"})
+                 for phase in DRIVER_ROWS]
+    return Block(name, list(DRIVER_PORTS), [], instances)
 
 
 DIVIDER_PORTS = ["ckp", "ckn", "d_ip", "d_in", "d_qp", "d_qn", "vdd", "vss"]

@@ -659,7 +659,8 @@ def sweep_frequency(bench: Bench, step: int) -> float:
 def next_steps(verdicts: list[bool], count: int, limit: int) -> list[int]:
     """The sweep steps to run next, given whether each step so far divides, in order from step 0.
 
-    A sweep ends when step 0 does not divide, or when two steps fail and the last one run fails.
+    A sweep ends when step 0 does not divide, when two steps fail and the last one run fails, or at the
+    last step allowed if that one fails.
     """
     if not verdicts:
         return list(range(count))
@@ -669,6 +670,8 @@ def next_steps(verdicts: list[bool], count: int, limit: int) -> list[int]:
     if failing >= 2 and not verdicts[-1]:
         return []
     if len(verdicts) > limit:
+        if not verdicts[-1]:
+            return []
         raise StudyError(f"the sweep still divides within {limit} steps")
     return list(range(len(verdicts), min(len(verdicts) + count, limit + 1)))
 

@@ -5,7 +5,7 @@ import klayout.db as kdb
 from tiaro import lo
 from tiaro.circuit import Block, Instance
 from tiaro.views import cell_layout, latch_layout
-from tiaro.views.draw import Canvas
+from tiaro.views.draw import Canvas, supply_straps
 
 RESTORE_EDGES = {"p": "left", "n": "left", "nbias": "left", "dp": "right", "dn": "right"}
 BIAS_EDGES = {port: "left" for port in lo.BIAS_PORTS if port not in ("vdd", "vss")}
@@ -101,7 +101,7 @@ def draw(kit, block: Block) -> Canvas:
     jogs = max(placed[name].box().right for name in ("restore_i", "restore_q")) + 3 * grid.tight
     width = max([item.box().right for item in placed.values()] + [jogs]) + grid.space + straps
     rails = _rails(canvas, placed, width)
-    _straps(canvas, rails, width, grid.space)
+    supply_straps(canvas, rails, width, grid.space, STRAP_WIDTH)
 
     spans: dict[tuple[str, int], list[int]] = {}
 
@@ -319,15 +319,3 @@ def _rails(canvas: Canvas, placed: dict[str, Placed], width: int) -> list[tuple[
     bias = rail("bias", "vss")
     canvas.box("metal1", 0, bias.bottom, width, found[1][1].bottom)
     return found
-
-
-def _straps(canvas: Canvas, rails: list[tuple[str, kdb.Box]], width: int, space: int):
-    """A Metal2 strap per supply at each side, from its lowest rail to its highest, with Via1 on its rails."""
-    for index, net in enumerate(("vss", "vdd")):
-        boxes = [strip for name, strip in rails if name == net]
-        bottom, top = min(box.bottom for box in boxes), max(box.top for box in boxes)
-        offset = index * (STRAP_WIDTH + space)
-        for left in (offset, width - offset - STRAP_WIDTH):
-            canvas.box("metal2", left, bottom, left + STRAP_WIDTH, top)
-            for box in boxes:
-                canvas.cuts("via1", left, box.bottom, left + STRAP_WIDTH, box.top, inset=canvas.kit.rule("V1_c1"))

@@ -154,6 +154,18 @@ class Transistor:
                           ends[1], ends[0], self.gate_strap.transformed(trans), self.gate_via.transformed(trans))
 
 
+def supply_straps(canvas: Canvas, rails: list[tuple[str, kdb.Box]], width: int, space: int, strap_width: int):
+    """A Metal2 strap per supply at each side, from its lowest rail to its highest, with Via1 on its rails."""
+    for index, net in enumerate(("vss", "vdd")):
+        boxes = [strip for name, strip in rails if name == net]
+        bottom, top = min(box.bottom for box in boxes), max(box.top for box in boxes)
+        offset = index * (strap_width + space)
+        for left in (offset, width - offset - strap_width):
+            canvas.box("metal2", left, bottom, left + strap_width, top)
+            for box in boxes:
+                canvas.cuts("via1", left, box.bottom, left + strap_width, box.top, inset=canvas.kit.rule("V1_c1"))
+
+
 def finger_width(device: Device) -> int:
     """A finger's drawn width in nm, on the 5 nm grid."""
     return round(device.finger_width * 1000 / 5) * 5
