@@ -315,3 +315,5 @@ With the schematic divider the chain now starts at all four conditions within 16
 Without the reference's start-up device the reference stays at zero current after release (``tests/test_reference.py``, on a copy patched by ``tests/faults/no_reference_startup.patch``); as a ``[[fault]]`` of the goals it waits until the goals hold at all four conditions.
 
 In ``.ci/run`` on a clean clone pinned to two processors of the AMD EPYC host (commit b38a863), each extracted start-up run took 77 to 112 s from deck to log, 1.2 to 1.7 s per simulated ns with two runs side by side, and each leak run 21 to 32 s; the spec check took 262 s for the seven runs and the whole of ``.ci/run`` about 310 s. The previous divider (commit f0ce12c) took 48 to 56 s per start-up run on the same host; the present one has more nodes and divides at two of the conditions, where the old one divided at none.
+
+At commit 2e57413 (0.4 um sizing, stacked drivers), ``.ci/run`` on a clean clone with an empty HOME pinned to two processors of the same AMD EPYC host took 243 s in all: make test 49 s, signoff run 194 s, of which the spec check 193 s for the seven runs. On all eight processors of that host the whole run took 182 s (make test 57 s, signoff run 124 s).

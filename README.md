@@ -15,7 +15,8 @@ The sizing file and the data behind it are generated and committed. They are rem
 
     make characterise   # device data of both kits from ngspice, tiaro/kits/data/<kit>.toml
     make wiring         # LO wiring per phase from signoff's last extraction, designs/sg13g2_lo_wiring.toml
-    make sizing         # first sizing from the equations, designs/sg13g2.toml
+    make divider-study  # the extracted divider's power per process corner, designs/sg13g2_divider_power.toml
+    make sizing         # sizing from the equations and the LO path budget, designs/sg13g2.toml
     make proofs         # the equations against ngspice on unequal devices, decks in tests/cases/
 
 Studies are run by hand and reported in `doc/`: `make study` (baseband load), `make divider-study` (extracted dividers on the extracted drivers and core; it runs `signoff extract` itself and needs `make views` first), `python -m tiaro.studies.headroom` (the divider's latch stack per condition) and `python -m tiaro.studies.reference` (the divider's reference current against its hand calculation). The bench readers are `python -m tiaro.measure speed|lo_leak|startup|margin`, one module each under `tiaro/measure/`.
