@@ -79,8 +79,8 @@ def draw(kit, block: Block) -> Canvas:
     x_restore = max(right_x.values()) + SPREAD * grid.tight
 
     # rows: the slave and restore_q on their vdd rail, the master and restore_i mirrored onto it
-    vdd_latch = _rail(latch, "vdd")
-    vdd_restore = _rail(restore, "vdd")
+    vdd_latch = latch.pin_shape("vdd")
+    vdd_restore = restore.pin_shape("vdd")
     axis = vdd_latch.center().y
     mirror = kdb.Trans(kdb.Trans.M0, kdb.Vector(0, 2 * axis))
     shift = kdb.Trans(0, axis - vdd_restore.center().y)
@@ -254,10 +254,6 @@ def _check(block: Block) -> dict[str, Instance]:
     if instances["master"].block.name != instances["slave"].block.name:
         raise ValueError(f"{block.name}: master and slave are not one latch cell")
     return instances
-
-
-def _rail(canvas: Canvas, net: str) -> kdb.Box:
-    return next(shape for port, _, shape in canvas.pins if port == net)
 
 
 def _stub(canvas: Canvas, grid: cell_layout.Pitches, layer: str, box: kdb.Box, x: int):

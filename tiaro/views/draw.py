@@ -45,6 +45,10 @@ class Canvas:
         self.cell.shapes(pin_layer).insert(kdb.Text(net, kdb.Trans(shape.center().x, shape.center().y)))
         self.pins.append((net, layer, shape))
 
+    def pin_shape(self, net: str) -> kdb.Box:
+        """The shape of the first pin of a net."""
+        return next(shape for port, _, shape in self.pins if port == net)
+
     def label(self, layer: str, net: str, x: int, y: int):
         """A net name on a drawn shape, kept by extraction but no pin."""
         if self.region(layer).interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).is_empty():

@@ -3,6 +3,7 @@ import klayout.db as kdb
 from tiaro import lo
 from tiaro.circuit import Block, Instance
 from tiaro.views import cell_layout
+from tiaro.views.divider_layout import Placed
 from tiaro.views.draw import Canvas, supply_straps
 
 CHAIN_EDGES = {"a": "left", "y": "right"}
@@ -20,7 +21,7 @@ def draw(kit, block: Block) -> Canvas:
     cell = canvas.layout.create_cell(sub.cell.name)
     cell.copy_tree(sub.cell)
 
-    rails = {net: _pin(sub, net) for net in ("vss", "vdd")}
+    rails = {net: sub.pin_shape(net) for net in ("vss", "vdd")}
     low, high = rails["vss"].center().y, rails["vdd"].center().y
     pitch = 2 * (high - low)
     margin = 2 * STRAP_WIDTH + grid.space + grid.space
@@ -48,8 +49,7 @@ def draw(kit, block: Block) -> Canvas:
     # signal pins carried out to the edges on Metal3
     for instance, trans in placed:
         for port, side in CHAIN_EDGES.items():
-            layer, box = _edge_pin(sub, port, side)
-            box = box.transformed(trans)
+            layer, box = Placed(instance, sub, trans).pin(port, side)
             net = instance.nets[port]
             if side == "left":
                 canvas.box(layer, 0, box.bottom, box.right, box.top)
@@ -73,16 +73,3 @@ def _check(block: Block) -> list[Instance]:
         if set(instance.nets) != set(lo.CHAIN_PORTS) or instance.nets["vdd"] != "vdd" or instance.nets["vss"] != "vss":
             raise ValueError(f"{block.name}: {instance.name} must take a, y, vdd and vss, with the supplies on theirs")
     return list(block.instances)
-
-
-def _pin(canvas: Canvas, net: str) -> kdb.Box:
-    return next(shape for port, _, shape in canvas.pins if port == net)
-
-
-def _edge_pin(canvas: Canvas, port: str, side: str) -> tuple[str, kdb.Box]:
-    outline = canvas.bbox()
-    found = [(layer, shape) for name, layer, shape in canvas.pins
-             if name == port and (shape.left == outline.left if side == "left" else shape.right == outline.right)]
-    if len(found) != 1:
-        raise ValueError(f"{canvas.cell.name}: no single pin {port} on the {side} edge")
-    return found[0]
