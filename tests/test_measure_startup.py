@@ -95,6 +95,7 @@ def test_ideal_sources_in_ngspice_read_their_delay(cases, tmp_path):
     assert result.quadrature_error_deg == pytest.approx(0, abs=1e-6)
     assert (result.duty_min, result.duty_max) == pytest.approx((0.5, 0.5), abs=1e-6)
     assert result.swing_min_v == pytest.approx(1.2, abs=1e-6)
+    assert result.window_overlap_ps == pytest.approx(0, abs=1e-3)
 
 
 @pytest.mark.parametrize("pulses, says", [
@@ -167,6 +168,52 @@ def test_qp_just_past_the_order_tolerance_fails(cases, tmp_path, sign, lag):
         measure.startup(folder)
 
 
+def every(duty):
+    return {phase: duty for phase in measure.LO_PHASES}
+
+
+def test_half_duty_windows_meet(cases, tmp_path):
+    result = measure.startup(write_startup(tmp_path / "run", cases, settling()))
+    assert result.window_overlap_ps == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("duty, overlap", [(0.52, 8.197), (0.48, -8.197)])
+def test_duty_off_half_reads_its_window_overlap(cases, tmp_path, duty, overlap):
+    # 0.02 of the LO period is 8.197 ps
+    result = measure.startup(write_startup(tmp_path / "run", cases, settling(width=every(duty))))
+    assert result.window_overlap_ps == pytest.approx(overlap, abs=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_window_overlap_just_off_zero_keeps_its_sign(cases, tmp_path, sign):
+    duty = 0.5 + sign * 0.1e-12 / PERIOD
+    result = measure.startup(write_startup(tmp_path / "run", cases, settling(width=every(duty))))
+    assert result.window_overlap_ps == pytest.approx(sign * 0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("wide, wider", [("lo_ip", "lo_qp"), ("lo_qp", "lo_ip")])
+def test_largest_window_overlap_is_picked_in_either_order(cases, tmp_path, wide, wider):
+    # lo_ip widens the lo_ip/lo_qp to lo_in/lo_qp pair and lo_qp the lo_ip/lo_qn to lo_ip/lo_qp pair
+    width = {wide: 0.51, wider: 0.53}
+    expected = (0.53 - 0.5) / 2 * PERIOD * 1e12
+    result = measure.startup(write_startup(tmp_path / "run", cases, settling(width=width)))
+    assert result.window_overlap_ps == pytest.approx(expected, abs=1e-3)
+
+
+def test_late_qp_reads_its_overlap_not_its_gap(cases, tmp_path):
+    result = measure.startup(write_startup(tmp_path / "run", cases, settling(skew={"lo_qp": 5e-12})))
+    assert result.window_overlap_ps == pytest.approx(5, abs=1e-3)
+
+
+def test_missing_window_fails(cases, tmp_path):
+    # narrowed about its centre alone, lo_qn still meets lo_ip and rises past the order tolerance, so it also
+    # runs 45 ps early
+    pulses = settling(skew={"lo_qn": -45e-12}, width={"lo_qn": 0.2})
+    folder = write_startup(tmp_path / "run", cases, pulses)
+    with pytest.raises(LogError, match="no lo_ip/lo_qn window between the lo_in/lo_qn window at [0-9.]+ ns"):
+        measure.startup(folder)
+
+
 @pytest.mark.parametrize("log, says", [
     ("startup_empty.out", "empty log"),
     ("startup_truncated.out", "before ngspice finished"),
@@ -218,9 +265,16 @@ def test_startup_command_prints_figures(cases, tmp_path, capsys):
     assert measure.main(["startup", str(folder)]) == 0
     printed = measure.figures(capsys.readouterr().out)
     assert list(printed) == ["startup_cycles", "quadrature_error_deg", "error_qp_deg", "error_in_deg",
-                             "error_qn_deg", "duty_min", "duty_max", "swing_min_v"]
+                             "error_qn_deg", "duty_min", "duty_max", "swing_min_v", "window_overlap_ps"]
     assert float(printed["startup_cycles"][0]) == pytest.approx(7.37, abs=0.05)
     assert float(printed["quadrature_error_deg"][0]) == pytest.approx(4.392, abs=0.01)
+
+
+def test_startup_command_prints_window_overlap(cases, tmp_path, capsys):
+    folder = write_startup(tmp_path / "run", cases, settling(width=every(0.52)))
+    assert measure.main(["startup", str(folder)]) == 0
+    printed = measure.figures(capsys.readouterr().out)
+    assert float(printed["window_overlap_ps"][0]) == pytest.approx(8.197, abs=0.01)
 
 
 def test_startup_command_fails_on_phases_out_of_order(cases, tmp_path, capsys):

@@ -51,6 +51,7 @@ def main(argv=None) -> int:
                 f"duty_min = {result.duty_min:.6g}",
                 f"duty_max = {result.duty_max:.6g}",
                 f"swing_min_v = {result.swing_min_v:.6g}",
+                f"window_overlap_ps = {result.window_overlap_ps:.6g}",
             ]
         else:
             result = margin(arguments.runs)

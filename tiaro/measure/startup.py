@@ -8,6 +8,7 @@ from tiaro.measure.log import LO_PHASES, LogError, _parameters, _uniform, _whole
 
 STARTUP_DATA_NAME = "startup.dat"
 STARTUP_COLUMNS = ("time", *(f"v({phase})" for phase in LO_PHASES))
+AND_WINDOWS = (("lo_ip", "lo_qn"), ("lo_ip", "lo_qp"), ("lo_in", "lo_qp"), ("lo_in", "lo_qn"))
 
 
 @dataclass(frozen=True)
@@ -19,6 +20,7 @@ class Startup:
     duty_min: float
     duty_max: float
     swing_min_v: float
+    window_overlap_ps: float
 
     @property
     def quadrature_error_deg(self) -> float:
@@ -130,6 +132,42 @@ def _disorder(waves: dict[str, np.ndarray], rises: dict[str, np.ndarray], falls:
     return None
 
 
+def _window_overlap(rises: dict[str, np.ndarray], falls: dict[str, np.ndarray], start: float, path: Path) -> float:
+    """Largest overlap in ps of neighbouring AND windows, from each window that starts at start or later
+    to the one after it; negative for a gap."""
+    high = {}
+    for phase in LO_PHASES:
+        down = falls[phase][falls[phase] > rises[phase][0]]
+        high[phase] = (rises[phase][:len(down)], down)
+
+    # windows in time order
+    begins, stops, kinds = [], [], []
+    for kind, (one, other) in enumerate(AND_WINDOWS):
+        first = np.maximum.outer(high[one][0], high[other][0])
+        last = np.minimum.outer(high[one][1], high[other][1])
+        keep = first < last
+        begins.append(first[keep])
+        stops.append(last[keep])
+        kinds.append(np.full(np.sum(keep), kind))
+    order = np.argsort(np.concatenate(begins), kind="stable")
+    begins, stops, kinds = (np.concatenate(part)[order] for part in (begins, stops, kinds))
+
+    # neighbour pairs
+    name = ["/".join(pair) for pair in AND_WINDOWS]
+    overlaps = []
+    for n in np.flatnonzero(begins[:-1] >= start):
+        due = (kinds[n] + 1) % len(AND_WINDOWS)
+        if kinds[n + 1] != due:
+            raise LogError(f"{path}: no {name[due]} window between the {name[kinds[n]]} window at "
+                           f"{begins[n] * 1e9:.6g} ns and the {name[kinds[n + 1]]} window at "
+                           f"{begins[n + 1] * 1e9:.6g} ns")
+        overlaps.append(stops[n] - begins[n + 1])
+    if len(overlaps) < len(AND_WINDOWS):
+        raise LogError(f"{path}: {len(overlaps)} pairs of neighbouring AND windows from {start * 1e9:.6g} ns, "
+                       f"fewer than {len(AND_WINDOWS)}")
+    return float(max(overlaps) * 1e12)
+
+
 def startup(folder: str | Path, data: str = STARTUP_DATA_NAME) -> Startup:
     """LO cycles from release until the divider's phases run in order, and their quadrature, duty and swing.
 
@@ -137,6 +175,8 @@ def startup(folder: str | Path, data: str = STARTUP_DATA_NAME) -> Startup:
     holds exactly one rise of lo_qp, lo_in and lo_qn, each within T/8 of T/4, T/2 and 3T/4.
     Quadrature errors are means of the pulse centres against lo_ip's centre in the same cycle, and they,
     duty and swing are taken over the last window_cycles cycles of the run.
+    The window overlap is the largest end of an AND window at lo_high/2 less the start of the next (lo_ip/lo_qn,
+    lo_ip/lo_qp, lo_in/lo_qp, lo_in/lo_qn in turn) over the same cycles, positive where I and Q conduct together.
     """
     log, (f_lo, lo_high, release, lo_cycles, window_cycles) = _parameters(
         folder, ("f_lo", "lo_high", "release", "lo_cycles", "window_cycles"))
@@ -216,4 +256,5 @@ def startup(folder: str | Path, data: str = STARTUP_DATA_NAME) -> Startup:
         duty_min=min(duty),
         duty_max=max(duty),
         swing_min_v=min(swing),
+        window_overlap_ps=_window_overlap(rises, falls, start, path),
     )

@@ -517,6 +517,7 @@ class Phases:
     duty_min: float = math.nan
     duty_max: float = math.nan
     swing_min_v: float = math.nan
+    overlap_ps: float = math.nan
     rises: dict[str, int] = field(default_factory=dict)
 
 
@@ -570,7 +571,7 @@ def read_phases(folder: Path, bench: Bench, high: float, f_lo: float | None = No
                       rises=count_rises(folder, f_lo, bench.window_cycles, high))
     return Phases(divides=True, cycles=found.cycles, error_deg=found.quadrature_error_deg,
                   duty_min=found.duty_min, duty_max=found.duty_max, swing_min_v=found.swing_min_v,
-                  rises=count_rises(folder, f_lo, bench.window_cycles, high))
+                  overlap_ps=found.window_overlap_ps, rises=count_rises(folder, f_lo, bench.window_cycles, high))
 
 
 def read_steady(folder: Path, bench: Bench, sources: list[str]) -> Supply:
@@ -1068,6 +1069,8 @@ def tables(study: Study, views: Views) -> str:
         per_condition("Quadrature error at the switch gates, degrees", when_divides(lambda p: f"{p.error_deg:+.2f}")),
         per_condition("Duty, min to max", when_divides(lambda p: f"{p.duty_min:.3f} to {p.duty_max:.3f}")),
         per_condition("Swing min at the switch gates, V", when_divides(lambda p: f"{p.swing_min_v:.3f}")),
+        per_condition("Largest overlap of neighbouring AND windows at vdd/2, ps, negative for a gap",
+                      when_divides(lambda p: f"{p.overlap_ps:+.1f}")),
     ]
 
     marked = [sweep for sweep in study.sweeps.values() if sweep.note and sweep.verdicts[0]]
