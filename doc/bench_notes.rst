@@ -266,14 +266,17 @@ error_in_deg           deg    as error_qp_deg, ``lo_in`` less 180
 error_qn_deg           deg    as error_qp_deg, ``lo_qn`` less 270
 duty_min, duty_max     1      fraction of the window above ``lo_high``/2, least and greatest of the four phases
 swing_min_v            V      least peak-to-peak swing of the four phases over the window
+window_overlap_ps      ps     largest overlap at ``lo_high``/2 of neighbouring AND windows over the window, negative for a gap
 =====================  =====  ============================================================================
 
-A run that never settles in order, or settles fewer than 20 cycles before its end, fails with the reason (no edges, a stuck phase, the input rate, I and Q swapped, another order). The tests check each of these on synthetic waveforms, a 5 ps skew of ``lo_qp`` against the hand figure of 4.392 degrees in both signs, the worst pick in both orders, the T/8 tolerance 1 ps inside and outside, an ngspice run of ideal delayed sources, and garbled, truncated, empty and incomplete logs and data.
+An AND window is the time in which both gates of one mixer branch are high. The windows follow each other as ``lo_ip`` with ``lo_qn``, ``lo_ip`` with ``lo_qp``, ``lo_in`` with ``lo_qp`` and ``lo_in`` with ``lo_qn``, and the overlap of two neighbours is the end of the earlier less the start of the later, so a positive figure means that an I and a Q branch conduct together. A window missing from that sequence fails the run.
+
+A run that never settles in order, or settles fewer than 20 cycles before its end, fails with the reason (no edges, a stuck phase, the input rate, I and Q swapped, another order). The tests check each of these on synthetic waveforms, a 5 ps skew of ``lo_qp`` against the hand figure of 4.392 degrees in both signs, the worst pick in both orders, the T/8 tolerance 1 ps inside and outside, an ngspice run of ideal delayed sources, and garbled, truncated, empty and incomplete logs and data. For the window overlap they check 0.52 and 0.48 duty against the hand figure of +-8.197 ps (0.02 of the LO period), 0.1 ps either side of zero, the largest of two unequal overlaps in both orders, a late ``lo_qp``, a missing window, and 0 ps on the ideal sources.
 
 Sign-off
 --------
 
-As with the leak bench, two stretch rows run the bench and gate nothing, and two goals read them: ``startup`` at tt, ss_hot and ff_cold, and ``startup_slow_cold`` at ss_hot with ``at = {temp = -40}``, which is slow process, -40 C and 1.08 V. Both goals are at most 20 cycles after release. The bound leaves a factor of five over the slowest schematic start below, and 20 cycles (8.2 ns) after the bias has settled is short against the settling of the baseband capacitors (about 54 ns).
+As with the leak bench, two stretch rows run the bench and gate nothing, and two goals read them: ``startup`` at tt, ss_hot and ff_cold, and ``startup_slow_cold`` at ss_hot with ``at = {temp = -40}``, which is slow process, -40 C and 1.08 V. Both goals are at most 20 cycles after release. The bound leaves a factor of five over the slowest schematic start below, and 20 cycles (8.2 ns) after the bias has settled is short against the settling of the baseband capacitors (about 54 ns). Two more stretch rows read ``window_overlap_ps`` from the same runs: ``window_overlap`` at the three corners and ``window_overlap_fast_hot`` at ff_cold with ``at = {temp = 85}``, fast process at 85 C and 1.32 V. Their goals are at most 0 ps, so that no two branches conduct together at ``lo_high``/2, and the bench lists the figure under ``as_printed`` because a gap reads negative.
 
 Results
 -------
@@ -311,6 +314,19 @@ extracted  slow_cold    none            \-                    \-              \-
 =========  ===========  ==============  ====================  ==============  ===========
 
 With the schematic divider the chain now starts at all four conditions within 16 cycles, so the drivers no longer stop it; the extracted divider still does not divide at ss_hot and slow_cold. The quadrature error of the extracted chain fell from 17.4 to 3.5 degrees at tt.
+
+The window overlap of the extracted chain, from ``signoff run signoff/mixer_sg13g2.toml`` on 2026-12-23 at commit 4c1d795 (AMD EPYC host, 8 processors):
+
+===========================  ==============  =================  ==============
+condition                    startup_cycles  window_overlap_ps  duty
+===========================  ==============  =================  ==============
+tt                           14.95           +9.73              0.496 to 0.514
+ss_hot                       none            \-                 \-
+ff_cold                      10.60           +8.48              0.499 to 0.523
+ff, 85 C, 1.32 V             36.81           +22.91             0.527 to 0.544
+===========================  ==============  =================  ==============
+
+Both window goals fail: at each corner where the chain starts, an I and a Q branch conduct together for up to 9.7 ps at every window edge, and for up to 22.9 ps at fast process and 85 C. No stage of the LO chain sets the duty at the switch gates. It follows the restore cells' single-ended converters and buffers, which lengthen the high time, less about 3 points from the drivers' weaker pull-ups. The goals stand in signoff/pending.
 
 Without the reference's start-up device the reference stays at zero current after release (``tests/test_reference.py``, on a copy patched by ``tests/faults/no_reference_startup.patch``); as a ``[[fault]]`` of the goals it waits until the goals hold at all four conditions.
 

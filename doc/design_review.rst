@@ -174,3 +174,23 @@ Fourth review
      - medium
      - Fixed in the design and the bench. The bias cell has a start-up PMOS that feeds the reference's NMOS diode while a sense PMOS sees no current, and the start-up bench holds nref at vss and pref at vdd with the latch outputs until release. Without the start-up device the reference stays off.
      - ``tests/test_reference.py``, which applies ``tests/faults/no_reference_startup.patch`` to a copy and finds the reference below 5 % of its current after release; as a ``[[fault]]`` of the start-up goals it waits for an extracted divider that starts at all four conditions (``tiaro:faults:no_reference_startup``)
+
+Fifth review
+------------
+
+The fifth review's findings R15 to R18 are not listed here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R19
+     - A duty band admits I and Q conducting together: the extracted chain's AND windows overlap at vdd/2.
+     - medium
+     - Window-overlap goals at the switch gates. Four latched-driver attempts cost too much power or stopped tt.
+     - ``mixer_sg13g2:goals:spec.window_overlap``
