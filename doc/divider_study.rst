@@ -37,7 +37,7 @@ The last two, with tt, give the power at the 1.2 V of the power row. The 2xLO is
 ======================  ===========================================================================================
 run                     what it gives
 ======================  ===========================================================================================
-steady                  60 LO cycles from an ``.ic`` that presets m low and s high: divides or not, quadrature error, duty, swing, power, 2xLO input capacitance, over the last 20 LO cycles
+steady                  60 LO cycles from an ``.ic`` that presets m low and s high: divides or not, quadrature error, duty, swing, AND window overlap, power, 2xLO input capacitance, over the last 20 LO cycles
 startup                 160 LO cycles from a 4-cycle supply ramp with the latch outputs shorted and the reference held at zero current until 100 cycles: LO cycles from release until the phases run in order
 sweep                   steady runs at 2xLO steps of 2.5 % upward from 4880 MHz until the divider stops, read by ``tiaro.measure.margin``
 half step               the highest and the next step at tt again at 120 steps per LO cycle
@@ -59,6 +59,8 @@ It needs ``signoff`` on the path, since it extracts its cells itself (``build/di
 
 Results
 -------
+
+The runs below predate the window overlap row, which the study has not been run with yet; the start-up bench gives the figure for the extracted chain (bench notes, start-up bench).
 
 Extracted, ``.venv/bin/python -m tiaro.studies.divider --jobs 7`` started 2026-12-22T17:37 UTC on the 0.4 um sizing of the LO path budget (sizing equations notes) with the stacked drivers (LO drivers notes): 52 ngspice runs in 327 s of wall time on an AMD EPYC host with 8 cores. The tail candidate is the drawn design.
 
