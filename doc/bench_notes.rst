@@ -249,7 +249,7 @@ rf              50 ohm to ground, no tone
 bb outputs      no load beyond the core's capacitors
 ==============  ==============================================================================
 
-The hold lasts long enough for the clock bias to settle, which on the schematic takes 21 to 64 LO cycles from the ramp (divider study). The run lasts 160 LO cycles (65.57 ns) with ``.options klu``, one thread, and a time step and largest time step of one sixtieth of the LO period. The whole run is linearized and written to ``startup.dat`` (time and the four LO phases at the switch gates), and the deck prints ``f_lo``, ``lo_high``, ``release``, ``lo_cycles`` and ``window_cycles`` (20).
+The hold lasts long enough for the clock bias to settle, which on the schematic takes 21 to 64 LO cycles from the ramp (divider study). The run lasts 400 LO cycles (163.93 ns), so that its last 20 cycles, 115 to 123 ns after release, come after the divider's bias has settled (results below). It runs with ``.options klu``, one thread, and a time step and largest time step of one sixtieth of the LO period. The whole run is linearized and written to ``startup.dat`` (time and the four LO phases at the switch gates), and the deck prints ``f_lo``, ``lo_high``, ``release``, ``lo_cycles`` and ``window_cycles`` (20).
 
 Figures
 -------
@@ -281,52 +281,38 @@ As with the leak bench, two stretch rows run the bench and gate nothing, and two
 Results
 -------
 
-The extracted figures are from ``signoff run signoff/mixer_sg13g2.toml`` on 2026-12-22 (AMD EPYC host); the schematic ones from the start-up runs of the divider study with the schematic divider and the extracted input cell, drivers and core (``--tail schematic``, divider study notes), whose deck holds the latch outputs and the reference in the same way.
+The extracted figures are from ``signoff run signoff/mixer_sg13g2.toml`` on 2026-12-23 with the 400-cycle deck (AMD EPYC host, 8 processors). The schematic ones are from the divider study's start-up deck with the schematic divider and the extracted input cell, drivers and core, run at 400 LO cycles by a scratch script that calls ``tiaro.studies.divider`` with ``Bench(startup_cycles=400)`` (2026-12-23, the same host, 195 s, not kept); that deck holds the latch outputs and the reference in the same way, and its slow_cold has typical capacitors.
 
-=========  ===========  ==============  ====================  ==============  ===========
-view       corner       startup_cycles  quadrature_error_deg  duty            swing_min_v
-=========  ===========  ==============  ====================  ==============  ===========
-schematic  tt           10.2            \-                    \-              \-
-schematic  ss_hot       none            \-                    \-              \-
-schematic  ff_cold      12.4            \-                    \-              \-
-schematic  slow_cold    none            \-                    \-              \-
-extracted  tt           15.02           17.42                 0.403 to 0.528  1.232
-extracted  ss_hot       none            \-                    \-              \-
-extracted  ff_cold      10.66           17.15                 0.476 to 0.531  1.373
-extracted  slow_cold    none            \-                    \-              \-
-=========  ===========  ==============  ====================  ==============  ===========
+=========  ================  ==============  ====================  ==============  ===========  =================
+view       condition         startup_cycles  quadrature_error_deg  duty            swing_min_v  window_overlap_ps
+=========  ================  ==============  ====================  ==============  ===========  =================
+schematic  tt                9.59            -1.09                 0.509 to 0.510  1.260        +6.03
+schematic  ss_hot            15.04           -1.71                 0.483 to 0.488  1.120        -3.30
+schematic  ff_cold           12.92           -0.69                 0.515 to 0.516  1.379        +7.72
+schematic  slow_cold         13.53           -1.69                 0.459 to 0.465  1.137        -13.36
+extracted  tt                none            \-                    \-              \-           \-
+extracted  ss_hot            none            \-                    \-              \-           \-
+extracted  ff_cold           10.61           -1.79                 0.519 to 0.542  1.374        +12.96
+extracted  slow_cold         none            \-                    \-              \-           \-
+extracted  ff, 85 C, 1.32 V  36.81           -3.44                 0.583 to 0.613  1.368        +47.15
+=========  ================  ==============  ====================  ==============  ===========  =================
 
-At the 0.85 um sizing the goals held at tt and ff_cold. At ss_hot and slow_cold the extracted divider does not divide: its latch outputs carry about 10.5 fF of wiring each and swing 0.13 to 0.36 V, and the restore stage does not switch (LO divider notes). With the schematic divider the chain does not start there either, because the extracted drivers leave ``lo_qn`` low although their input ``d_qn`` swings from 0 to 0.98 V. The quadrature error of about 17 degrees comes from the drivers' extracted layout. The two goals stand in signoff/pending.
+With the schematic divider the chain starts at all four conditions and keeps dividing to the end of the run; the extracted divider stops it. At tt the reader finds lo_ip stuck low from 126.34 LO cycles after release and lo_in high from 97.34: the extracted chain runs in order from 14.95 cycles after release until about 36 ns after it, while its bias settles, and then stops, as from a plain supply ramp (LO divider notes, extracted behaviour). At ss_hot and slow_cold the extracted divider does not divide: its latch outputs carry about 10.5 fF of wiring each and swing 0.13 to 0.36 V, and the restore stage does not switch. Both start-up goals fail.
 
-At the 0.4 um sizing of the LO path budget (last driver stage 1.5 / 2.99 um) with the drivers' chains stacked one per row (LO drivers notes), from ``signoff run signoff/mixer_sg13g2.toml`` on 2026-12-22 (extracted; spec check 118 s on the same host) and from the start-up runs of the divider study with ``--tail schematic`` started 17:26 UTC (schematic):
+Both window goals fail too: at ff_cold an I and a Q branch conduct together for up to 13.0 ps at every window edge, and for up to 47.2 ps at fast process and 85 C. No stage of the LO chain sets the duty at the switch gates. It follows the restore cells' single-ended converters and buffers, which lengthen the high time, less about 3 points from the drivers' weaker pull-ups. The four goals stand in signoff/pending.
 
-=========  ===========  ==============  ====================  ==============  ===========
-view       corner       startup_cycles  quadrature_error_deg  duty            swing_min_v
-=========  ===========  ==============  ====================  ==============  ===========
-schematic  tt           9.59            +0.88                 0.500 to 0.503  1.261
-schematic  ss_hot       15.04           -1.44                 0.468 to 0.474  1.116
-schematic  ff_cold      12.92           +0.66                 0.511           1.382
-schematic  slow_cold    13.53           -1.43                 0.448 to 0.456  1.134
-extracted  tt           14.95           -3.51                 0.496 to 0.514  1.253
-extracted  ss_hot       none            \-                    \-              \-
-extracted  ff_cold      10.61           -1.71                 0.499 to 0.523  1.374
-extracted  slow_cold    none            \-                    \-              \-
-=========  ===========  ==============  ====================  ==============  ===========
+The bias loop settles within about 100 ns of release. The same deck with ``pbias`` also written, read over windows of 20 LO cycles, pbias at each window's end (``signoff sim`` on scratch copies at 400 and 480 cycles, 2026-12-23, the same host, 439 to 577 s per run with eight side by side, not kept):
 
-With the schematic divider the chain now starts at all four conditions within 16 cycles, so the drivers no longer stop it; the extracted divider still does not divide at ss_hot and slow_cold. The quadrature error of the extracted chain fell from 17.4 to 3.5 degrees at tt.
+=====================================  ==========  ===============  ==================  ===============  ==================
+window after release                   tt pbias    ff_cold pbias    ff_cold overlap     ff, 85 C pbias   ff, 85 C overlap
+=====================================  ==========  ===============  ==================  ===============  ==================
+16.4 to 24.6 ns, a 160-cycle run's     0.221 V     0.340 V          +8.48 ps            0.297 V          +22.91 ps
+57.4 to 65.6 ns                        0.280 V     0.383 V          +12.81 ps           0.367 V          +44.92 ps
+114.8 to 123.0 ns, the bench's         0.284 V     0.384 V          +12.96 ps           0.371 V          +47.15 ps
+147.5 to 155.7 ns, a 480-cycle run's   0.284 V     0.384 V          +12.96 ps           0.371 V          +47.20 ps
+=====================================  ==========  ===============  ==================  ===============  ==================
 
-The window overlap of the extracted chain, from ``signoff run signoff/mixer_sg13g2.toml`` on 2026-12-23 at commit 4c1d795 (AMD EPYC host, 8 processors):
-
-===========================  ==============  =================  ==============
-condition                    startup_cycles  window_overlap_ps  duty
-===========================  ==============  =================  ==============
-tt                           14.95           +9.73              0.496 to 0.514
-ss_hot                       none            \-                 \-
-ff_cold                      10.60           +8.48              0.499 to 0.523
-ff, 85 C, 1.32 V             36.81           +22.91             0.527 to 0.544
-===========================  ==============  =================  ==============
-
-Both window goals fail: at each corner where the chain starts, an I and a Q branch conduct together for up to 9.7 ps at every window edge, and for up to 22.9 ps at fast process and 85 C. No stage of the LO chain sets the duty at the switch gates. It follows the restore cells' single-ended converters and buffers, which lengthen the high time, less about 3 points from the drivers' weaker pull-ups. The goals stand in signoff/pending.
+The 480-cycle runs give start-up cycles within 0.01, quadrature errors within 0.002 degrees and duty within 0.0002 of the 400-cycle runs. The reader itself does not check that the bias has settled; the run's length is set by this comparison.
 
 Without the reference's start-up device the reference stays at zero current after release (``tests/test_reference.py``, on a copy patched by ``tests/faults/no_reference_startup.patch``); as a ``[[fault]]`` of the goals it waits until the goals hold at all four conditions.
 

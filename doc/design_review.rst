@@ -153,7 +153,7 @@ Fourth review
      - At 1.08 V the 2xLO is centred at 0.54 V. A current-mode latch at about 100 uA needs 0.76 to 0.80 V of gate drive on its conducting data device at the slow conditions and 0.67 to 0.72 V on each clock device at the crossing, so with its clocks at the 2xLO's own level the tail node sits at 18 to 40 mV and the outputs stay equal.
      - high
      - Fixed in the design. The coupled clocks are lifted to the clock bias vck, set by a diode on the source node of a replica of the latch stack in the bias cell: 1.035 V at tt and 0.915 to 1.136 V over the five conditions. The headroom of each device of the stack stands in the LO divider notes.
-     - the headroom table of the LO divider notes (``python -m tiaro.studies.headroom``, tested by ``tests/test_headroom.py``); the extracted start-up bench, which starts at tt and ff_cold from the held release and not at ss_hot or slow_cold (``mixer_sg13g2:goals:spec.startup``)
+     - the headroom table of the LO divider notes (``python -m tiaro.studies.headroom``, tested by ``tests/test_headroom.py``); the extracted start-up bench, which divides at ff_cold, at tt only until its bias settles, and not at ss_hot or slow_cold (``mixer_sg13g2:goals:spec.startup``)
    * - R11
      - The PMOS triode load with its gate on vss spans 1.31 to 2.86 kOhm over the corners, so a latch sized for the slow conditions stops regenerating at ff and -40 C.
      - high
@@ -194,3 +194,8 @@ The fifth review's findings R15 to R18 are not listed here yet.
      - medium
      - Window-overlap goals at the switch gates. Four latched-driver attempts cost too much power or stopped tt.
      - ``mixer_sg13g2:goals:spec.window_overlap``
+   * - R20
+     - The start-up bench read its last 20 cycles before the bias settled, so tt seemed to divide and overlaps read a third to a half low.
+     - medium
+     - The run is 400 LO cycles; 480 agree within 0.05 ps.
+     - ``mixer_sg13g2:goals:spec.startup``

@@ -45,7 +45,7 @@ regeneration            the master holding with its outputs started 10 mV apart,
 split                   a schematic steady run at tt with a supply per group of the divider's sub-cells
 ======================  ===========================================================================================
 
-The phase figures come from ``tiaro.measure.startup``; a run in which the phases do not settle in order gives its reason in the tables. ``results.json`` records every figure with the sha256 of each netlist.
+The phase figures come from ``tiaro.measure.startup``; a run in which the phases do not settle in order gives its reason in the tables. A startup run ends 60 LO cycles after release, before the divider's bias has settled, so it shows that the chain starts and not that it keeps dividing; the start-up bench runs 400 LO cycles for that (bench notes, start-up bench). ``results.json`` records every figure with the sha256 of each netlist.
 
 Running the study
 -----------------

@@ -97,33 +97,35 @@ The cell figures come from signoff's extraction of each sub-cell alone; the divi
 Extracted behaviour
 -------------------
 
-The divider study (``python -m tiaro.studies.divider --jobs 7``, 52 ngspice runs, 327 s on AMD EPYC, started 2026-12-22T17:37 UTC; divider study notes) gives for the drawn divider, with the extracted input cell, the stacked drivers and the core of the 0.4 um sizing:
+The divider study (``python -m tiaro.studies.divider --jobs 7``, 52 ngspice runs, 327 s on AMD EPYC, started 2026-12-22T17:37 UTC; divider study notes) gives for the drawn divider, with the extracted input cell, the stacked drivers and the core of the 0.4 um sizing, the figures below. The start-up column is from the start-up bench, whose 400 LO cycles end after the bias has settled (bench notes, start-up bench); the study's own start-up runs end 60 cycles after release, before it settles.
 
-===========  ========================  ===================================  ====================  ==================
-condition    divides from ``.ic``      start-up from held release, cycles   highest 2xLO, MHz     power at 1.2 V
-===========  ========================  ===================================  ====================  ==================
-tt           three phases of four      14.9                                 none                  1.735 mW (divider 1.348)
-ss_hot       no                        none                                 none                  0.942 mW at ss_1v2, no division
-ff_cold      yes                       10.6                                 6727 (+37.9 %)        2.113 mW at ff_1v2 (divider 1.629)
-slow_cold    no                        none                                 none                  \-
-fast_hot     no                        none                                 none                  \-
-===========  ========================  ===================================  ====================  ==================
+===========  ========================  ======================================  ====================  ==================
+condition    divides from ``.ic``      start-up from held release, cycles      highest 2xLO, MHz     power at 1.2 V
+===========  ========================  ======================================  ====================  ==================
+tt           three phases of four      none: stops once its bias settles       none                  1.735 mW (divider 1.348)
+ss_hot       no                        none                                    none                  0.942 mW at ss_1v2, no division
+ff_cold      yes                       10.61                                   6727 (+37.9 %)        2.113 mW at ff_1v2 (divider 1.629)
+slow_cold    no                        none                                    none                  \-
+fast_hot     no                        none (study)                            none                  \-
+===========  ========================  ======================================  ====================  ==================
+
+At tt the four phases run in order, by the bench's rule, from 6.1 ns (14.95 LO cycles) after the held release until 36.1 ns after it, while the bias is still settling; then lo_in stops high after its last rise at 39.9 ns and lo_ip low after its last rise at 51.8 ns (126 LO cycles), while lo_qp and lo_qn keep toggling to the end of the run.
 
 At ff_cold the quadrature error at the switch gates is -1.71 degrees, the duty 0.513 to 0.538 and the least swing 1.375 V. With the drivers' chains side by side (the run of 15:46 UTC at the 0.85 um sizing) the same figures were +17.1 degrees, 0.484 to 0.547 and 1.374 V, 1.853 mW (1.373) at tt and 2.389 mW (1.673) at ff_1v2; that error came from the drivers' layout, which is now stacked (LO drivers notes). With the schematic divider and the stacked drivers the chain divides at all five conditions with 24.9 % of margin at ss_hot and 31.2 % at slow_cold (divider study notes), so the extracted divider alone fails at every condition but ff_cold.
 
-From a plain supply ramp, with nothing held and the 2xLO running, the extracted chain does not divide at tt: it settles with lo_ip low and lo_in high while lo_qp and lo_qn toggle. At ss_hot no phase moves; at ff_cold it divides. These come from ``signoff sim`` of the start-up bench with its hold source and four hold switches removed, at tt, ss_hot and ff_cold (2026-12-23, AMD EPYC host with 8 processors, 134 s of wall time); the edited deck was not kept.
+From a plain supply ramp, with nothing held and the 2xLO running, the extracted chain ends at tt in the same state as from the held release: lo_ip low and lo_in high while lo_qp and lo_qn toggle. At ss_hot no phase moves; at ff_cold it divides. These come from ``signoff sim`` of the start-up bench with its hold source and four hold switches removed, at tt, ss_hot and ff_cold (2026-12-23, AMD EPYC host with 8 processors, 134 s of wall time); the edited deck was not kept.
 
-Over mismatch, ``signoff sim signoff/mixer_sg13g2.toml startup --corner ff_cold --samples 40`` (seeds 1 to 40, 2026-12-23, the same host, 463 s of wall time for 43 runs) gives one sample that the start-up reader rejects: seed 26 divides, but lo_ip is high for 0.67 of the cycle and lo_in for 0.42, so its rises stand more than an eighth of a cycle from quadrature and no cycle runs in order. The other 39 start in 8.6 to 35.7 cycles, with duty 0.385 to 0.620, least swing 1.369 V and window overlap -0.11 to +24.94 ps. Their quadrature errors at the switch gates, against lo_ip, with the sample standard deviation:
+Over mismatch, ``signoff sim`` of the start-up bench at 400 LO cycles, on a copy that also writes pbias, with ``--corner ff_cold --samples 40`` (seeds 1 to 40, 2026-12-23, the same host, 2670 s of wall time with eight runs side by side beside other runs) gives two samples that the start-up reader rejects. Seed 26 divides after release but stops with lo_ip high from 133 LO cycles after it. Seed 31 divides with lo_ip high for 0.68 of the cycle and lo_in for 0.36, so its rises stand more than an eighth of a cycle from quadrature. The other 38 start in 8.6 to 35.7 cycles, with duty 0.385 to 0.712, least swing 1.368 V and window overlap +2.80 to +45.97 ps. Their quadrature errors at the switch gates over the last 20 cycles, once the bias has settled, against lo_ip, with the sample standard deviation:
 
 =====  ========  ==========  ==================  ==================  =========  ==========
 phase  mean      sigma       mean - 3 sigma      mean + 3 sigma      least      greatest
 =====  ========  ==========  ==================  ==================  =========  ==========
-lo_qp  +0.28     2.78        -8.05               +8.61               -5.01      +4.97
-lo_in  +0.40     2.42        -6.88               +7.67               -3.97      +6.37
-lo_qn  -1.41     3.39        -11.58              +8.77               -9.46      +5.48
+lo_qp  +0.16     3.11        -9.16               +9.48               -5.89      +5.38
+lo_in  +0.10     2.68        -7.95               +8.16               -4.73      +7.10
+lo_qn  -1.57     3.73        -12.75              +9.61               -9.50      +6.02
 =====  ========  ==========  ==================  ==================  =========  ==========
 
-All figures are in degrees. The phase row allows +-3 deg of mean plus and minus 3 sigma for the whole mixer, of which the plan gives the LO chain +-1.5 deg; at ff_cold the LO phases alone reach 2.3 to 3.9 times the row's 3 deg. The window model that maps these phases onto the 1 MHz phase is not built, and tt, ss_hot and slow_cold were not sampled.
+All figures are in degrees. The phase row allows +-3 deg of mean plus and minus 3 sigma for the whole mixer, of which the plan gives the LO chain +-1.5 deg; at ff_cold the LO phases alone reach 2.7 to 4.3 times the row's 3 deg. The window model that maps these phases onto the 1 MHz phase is not built, and tt, ss_hot and slow_cold were not sampled.
 
 Three attempts were made in this work and are recorded here with their figures. Apart from the study runs named above, they come from scratch runs of the study's steady deck at 4880 MHz with the divider's netlist swapped, each variant drawn by the generator and extracted by ``signoff extract``; those runs were not kept.
 

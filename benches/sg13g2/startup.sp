@@ -5,7 +5,7 @@ tiaro LO chain start-up, reference held off and latch outputs held equal through
 .param step = {period/60}
 .param ramp = {4*period}
 .param release = {100*period}
-.param cycles = 160
+.param cycles = 400
 .param window = 20
 .param r_source = 50
 
