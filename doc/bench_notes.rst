@@ -281,7 +281,7 @@ As with the leak bench, two stretch rows run the bench and gate nothing, and two
 Results
 -------
 
-The extracted figures are from ``signoff run signoff/mixer_sg13g2.toml`` on 2026-12-23 with the 400-cycle deck (AMD EPYC host, 8 processors). The schematic ones are from the divider study's start-up deck with the schematic divider and the extracted input cell, drivers and core, run at 400 LO cycles by a scratch script that calls ``tiaro.studies.divider`` with ``Bench(startup_cycles=400)`` (2026-12-23, the same host, 195 s, not kept); that deck holds the latch outputs and the reference in the same way, and its slow_cold has typical capacitors.
+The extracted figures are from ``signoff run signoff/mixer_sg13g2.toml`` on 2026-12-23 with the 400-cycle deck (Intel Xeon host at 2.00 GHz, 8 processors). The schematic ones are from the divider study's start-up deck with the schematic divider and the extracted input cell, drivers and core, run at 400 LO cycles by a scratch script that calls ``tiaro.studies.divider`` with ``Bench(startup_cycles=400)`` (2026-12-23, the same host, 195 s, not kept); that deck holds the latch outputs and the reference in the same way, and its slow_cold has typical capacitors.
 
 =========  ================  ==============  ====================  ==============  ===========  =================
 view       condition         startup_cycles  quadrature_error_deg  duty            swing_min_v  window_overlap_ps
@@ -316,6 +316,4 @@ The 480-cycle runs give start-up cycles within 0.01, quadrature errors within 0.
 
 Without the reference's start-up device the reference stays at zero current after release (``tests/test_reference.py``, on a copy patched by ``tests/faults/no_reference_startup.patch``); as a ``[[fault]]`` of the goals it waits until the goals hold at all four conditions.
 
-In ``.ci/run`` on a clean clone pinned to two processors of the AMD EPYC host (commit b38a863), each extracted start-up run took 77 to 112 s from deck to log, 1.2 to 1.7 s per simulated ns with two runs side by side, and each leak run 21 to 32 s; the spec check took 262 s for the seven runs and the whole of ``.ci/run`` about 310 s. The previous divider (commit f0ce12c) took 48 to 56 s per start-up run on the same host; the present one has more nodes and divides at two of the conditions, where the old one divided at none.
-
-At commit 2e57413 (0.4 um sizing, stacked drivers), ``.ci/run`` on a clean clone with an empty HOME pinned to two processors of the same AMD EPYC host took 243 s in all: make test 49 s, signoff run 194 s, of which the spec check 193 s for the seven runs. On all eight processors of that host the whole run took 182 s (make test 57 s, signoff run 124 s).
+In ``.ci/run`` on a clean clone of commit 9bf905c with an empty HOME, pinned to two processors of the Intel Xeon host at 2.00 GHz, each extracted start-up run took 338 to 410 s from deck to log, 2.1 to 2.5 s per simulated ns with two runs side by side, and each leak run 36 to 53 s; the spec check took 1164 s for the seven runs and the whole of ``.ci/run`` 1276 s (make test 109 s). Pinned to the other six processors of that host at the same time, the whole run took 492 s (make test 100 s, signoff run 391 s). The start-up runs take 31 of the spec check's 39 core-minutes; on a host twice as slow the two-processor run would take about 43 of the specification's 60 minutes.

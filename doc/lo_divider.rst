@@ -115,7 +115,7 @@ At ff_cold the quadrature error at the switch gates is -1.71 degrees, the duty 0
 
 From a plain supply ramp, with nothing held and the 2xLO running, the extracted chain ends at tt in the same state as from the held release: lo_ip low and lo_in high while lo_qp and lo_qn toggle. At ss_hot no phase moves; at ff_cold it divides. These come from ``signoff sim`` of the start-up bench with its hold source and four hold switches removed, at tt, ss_hot and ff_cold (2026-12-23, AMD EPYC host with 8 processors, 134 s of wall time); the edited deck was not kept.
 
-Over mismatch, ``signoff sim`` of the start-up bench at 400 LO cycles, on a copy that also writes pbias, with ``--corner ff_cold --samples 40`` (seeds 1 to 40, 2026-12-23, the same host, 2670 s of wall time with eight runs side by side beside other runs) gives two samples that the start-up reader rejects. Seed 26 divides after release but stops with lo_ip high from 133 LO cycles after it. Seed 31 divides with lo_ip high for 0.68 of the cycle and lo_in for 0.36, so its rises stand more than an eighth of a cycle from quadrature. The other 38 start in 8.6 to 35.7 cycles, with duty 0.385 to 0.712, least swing 1.368 V and window overlap +2.80 to +45.97 ps. Their quadrature errors at the switch gates over the last 20 cycles, once the bias has settled, against lo_ip, with the sample standard deviation:
+Over mismatch, ``signoff sim`` of the start-up bench at 400 LO cycles, on a copy that also writes pbias, with ``--corner ff_cold --samples 40`` (seeds 1 to 40, 2026-12-23, Intel Xeon host at 2.00 GHz with 8 processors, 2670 s of wall time with eight runs side by side beside other runs) gives two samples that the start-up reader rejects. Seed 26 divides after release but stops with lo_ip high from 133 LO cycles after it. Seed 31 divides with lo_ip high for 0.68 of the cycle and lo_in for 0.36, so its rises stand more than an eighth of a cycle from quadrature. The other 38 start in 8.6 to 35.7 cycles, with duty 0.385 to 0.712, least swing 1.368 V and window overlap +2.80 to +45.97 ps. Their quadrature errors at the switch gates over the last 20 cycles, once the bias has settled, against lo_ip, with the sample standard deviation:
 
 =====  ========  ==========  ==================  ==================  =========  ==========
 phase  mean      sigma       mean - 3 sigma      mean + 3 sigma      least      greatest
