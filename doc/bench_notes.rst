@@ -281,7 +281,7 @@ As with the leak bench, two stretch rows run the bench and gate nothing, and two
 Results
 -------
 
-The extracted figures are from ``signoff run signoff/mixer_sg13g2.toml`` on 2026-12-23 with the 400-cycle deck (Intel Xeon host at 2.00 GHz, 8 processors). The schematic ones are from the divider study's start-up deck with the schematic divider and the extracted input cell, drivers and core, run at 400 LO cycles by a scratch script that calls ``tiaro.studies.divider`` with ``Bench(startup_cycles=400)`` (2026-12-23, the same host, 195 s, not kept); that deck holds the latch outputs and the reference in the same way, and its slow_cold has typical capacitors.
+The extracted figures are from ``signoff run signoff/mixer_sg13g2.toml`` on 2026-12-24 with the 400-cycle deck (Intel Xeon host at 2.00 GHz, 8 processors). The schematic ones are from the divider study's start-up deck with the schematic divider and the extracted input cell, drivers and core, run at 400 LO cycles by a scratch script that calls ``tiaro.studies.divider`` with ``Bench(startup_cycles=400)`` (2026-12-23, the same host, 195 s, not kept); that deck holds the latch outputs and the reference in the same way, and its slow_cold has typical capacitors.
 
 =========  ================  ==============  ====================  ==============  ===========  =================
 view       condition         startup_cycles  quadrature_error_deg  duty            swing_min_v  window_overlap_ps
@@ -297,7 +297,7 @@ extracted  slow_cold         none            \-                    \-           
 extracted  ff, 85 C, 1.32 V  36.81           -3.44                 0.583 to 0.613  1.368        +47.15
 =========  ================  ==============  ====================  ==============  ===========  =================
 
-With the schematic divider the chain starts at all four conditions and keeps dividing to the end of the run; the extracted divider stops it. At tt the reader finds lo_ip stuck low from 126.34 LO cycles after release and lo_in high from 97.34: the extracted chain runs in order from 14.95 cycles after release until about 36 ns after it, while its bias settles, and then stops, as from a plain supply ramp (LO divider notes, extracted behaviour). At ss_hot and slow_cold the extracted divider does not divide: its latch outputs carry about 10.5 fF of wiring each and swing 0.13 to 0.36 V, and the restore stage does not switch. Both start-up goals fail.
+With the schematic divider the chain starts at all four conditions and keeps dividing to the end of the run; the extracted divider stops it. At tt the reader finds lo_ip stuck low from 126.33 LO cycles after release and lo_in high from 97.34: the extracted chain runs in order from 14.95 cycles after release until about 36 ns after it, while its bias settles, and then stops, as from a plain supply ramp (LO divider notes, extracted behaviour). At ss_hot and slow_cold the extracted divider does not divide: its latch outputs carry about 10.5 fF of wiring each and swing 0.13 to 0.36 V, and the restore stage does not switch. Both start-up goals fail.
 
 Both window goals fail too: at ff_cold an I and a Q branch conduct together for up to 13.0 ps at every window edge, and for up to 47.2 ps at fast process and 85 C. No stage of the LO chain sets the duty at the switch gates. It follows the restore cells' single-ended converters and buffers, which lengthen the high time, less about 3 points from the drivers' weaker pull-ups. The four goals stand in signoff/pending.
 

@@ -60,9 +60,9 @@ It needs ``signoff`` on the path, since it extracts its cells itself (``build/di
 Results
 -------
 
-The runs below predate the window overlap row, which the study has not been run with yet; the start-up bench gives the figure for the extracted chain (bench notes, start-up bench).
+The recorded runs below predate the window overlap row; the start-up bench gives the figure for the extracted chain (bench notes, start-up bench).
 
-Extracted, ``.venv/bin/python -m tiaro.studies.divider --jobs 7`` started 2026-12-22T17:37 UTC on the 0.4 um sizing of the LO path budget (sizing equations notes) with the stacked drivers (LO drivers notes): 52 ngspice runs in 327 s of wall time on an AMD EPYC host with 8 cores. The tail candidate is the drawn design.
+Extracted, ``.venv/bin/python -m tiaro.studies.divider --jobs 7`` started 2026-12-22T17:37 UTC on the 0.4 um sizing of the LO path budget (sizing equations notes) with the stacked drivers (LO drivers notes): 52 ngspice runs in 327 s of wall time on an AMD EPYC host with 8 cores. The tail candidate is the drawn design. The same command on the present layout, started 2026-12-24T07:42 UTC with ``--output`` in a scratch folder (542 s on the Intel Xeon host at 2.00 GHz), gave the figures of this run given here and in the power file to the digits shown.
 
 ==================================  ================  ==============  ================  ==============  ==============
 figure                              tt                ss_hot          ff_cold           slow_cold       fast_hot

@@ -70,12 +70,12 @@ Layout
 
 The latch is drawn mirror-symmetric about a vertical axis: the q half (data device, hold device, load and clock device of one side) on the left and the qb half mirrored on the right, the tail centred below on the vss rail and the loads under the vdd rail. q, db and ck have their Metal1 pins on the left edge and qb, d and ckb on the right; nbias and pbias reach both edges on the tail's and the loads' gate bars. The outputs rise on Metal1 from the data and hold drains to a bar above the hold pair, and cross-couple to the hold gates on Metal2; the clock pair and tail lie below the t and h tracks and share no channel with q or qb. The latch is 9.93 um by 9.20 um.
 
-In the divider the slave sits on the bias cell's vss rail and the master is mirrored onto the slave's vdd rail, each with its restore cell to the right. Pins taken from a latch edge drop to Metal2 columns in the channel on that side; the four outputs cross the latches on Metal3 tracks 1 um apart over the shared vdd rail, each of about the same length, and each clock crosses on Metal3 over the latch that takes it on its right edge. The output columns stand 1 um apart and 1 um from the bias columns; a vss column shields ckp from ckn. Metal4 and above stay free, so that capacitors may lie over the divider. The restored outputs leave the restore cells on Metal3, the upper one of each pair moved 1.6 um away from the lower, to the right edge. The divider is 69.33 um by 30.67 um (2126 um2 in signoff's figure), its width set by the 55 um bias cell under the slave.
+In the divider the slave sits on the bias cell's vss rail and the master is mirrored onto the slave's vdd rail, each with its restore cell to the right. Pins taken from a latch edge drop to Metal2 columns in the channel on that side; the four outputs cross the latches on Metal3 tracks 1 um apart over the shared vdd rail, each of about the same length, and each clock crosses on Metal3 over the latch that takes it on its right edge. The output columns stand 1 um apart and 1 um from the bias columns; a vss column shields ckp from ckn. Metal4 and above stay free, so that capacitors may lie over the divider. The restored outputs leave the restore cells on Metal3, the upper one of each pair moved 1.6 um away from the lower, to the right edge. The divider is 69.39 um by 30.67 um (2128 um2 in signoff's figure), its width set by the 55 um bias cell under the slave.
 
 Latch output budget
 -------------------
 
-These notes are written after the drawing; the budget below was set in the plan of this work before the latch was drawn, from the schematic study's device load of about 6.9 fF per latch output, and is reported here as it was set. Each figure is the net's extracted wiring capacitance, to the supplies and to other nets, from signoff's extraction of the divider (``signoff run signoff/mixer_sg13g2.toml``, 2026-12-22).
+These notes are written after the drawing; the budget below was set in the plan of this work before the latch was drawn, from the schematic study's device load of about 6.9 fF per latch output, and is reported here as it was set. Each figure is the net's extracted wiring capacitance, to the supplies and to other nets, from signoff's extraction of the divider (``signoff run signoff/mixer_sg13g2.toml``, 2026-12-24).
 
 ==========  ========  ==========  ===========================================================
 net         budget    extracted   of which
@@ -87,8 +87,8 @@ sb          3 fF      10.44 fF    as m
 ckp         8 fF      14.86 fF    two latch clock gates 1.90, bias cell 4.20, divider wiring 8.76
 ckn         8 fF      13.56 fF    two latch clock gates 1.90, bias cell 2.77, divider wiring 8.89
 d_ip        3 fF      4.13 fF     restore cell 3.73, divider wiring 0.40
-d_in        3 fF      3.55 fF     restore cell 2.91, divider wiring 0.64
-d_qp        3 fF      4.43 fF     restore cell 3.73, divider wiring 0.70
+d_in        3 fF      3.55 fF     restore cell 2.91, divider wiring 0.65
+d_qp        3 fF      4.44 fF     restore cell 3.73, divider wiring 0.70
 d_qn        3 fF      3.38 fF     restore cell 2.91, divider wiring 0.47
 ==========  ========  ==========  ===========================================================
 
@@ -115,17 +115,17 @@ At ff_cold the quadrature error at the switch gates is -1.71 degrees, the duty 0
 
 From a plain supply ramp, with nothing held and the 2xLO running, the extracted chain ends at tt in the same state as from the held release: lo_ip low and lo_in high while lo_qp and lo_qn toggle. At ss_hot no phase moves; at ff_cold it divides. These come from ``signoff sim`` of the start-up bench with its hold source and four hold switches removed, at tt, ss_hot and ff_cold (2026-12-23, AMD EPYC host with 8 processors, 134 s of wall time); the edited deck was not kept.
 
-Over mismatch, ``signoff sim`` of the start-up bench at 400 LO cycles, on a copy that also writes pbias, with ``--corner ff_cold --samples 40`` (seeds 1 to 40, 2026-12-23, Intel Xeon host at 2.00 GHz with 8 processors, 2670 s of wall time with eight runs side by side beside other runs) gives two samples that the start-up reader rejects. Seed 26 divides after release but stops with lo_ip high from 133 LO cycles after it. Seed 31 divides with lo_ip high for 0.68 of the cycle and lo_in for 0.36, so its rises stand more than an eighth of a cycle from quadrature. The other 38 start in 8.6 to 35.7 cycles, with duty 0.385 to 0.712, least swing 1.368 V and window overlap +2.80 to +45.97 ps. Their quadrature errors at the switch gates over the last 20 cycles, once the bias has settled, against lo_ip, with the sample standard deviation:
+Over mismatch, ``signoff sim signoff/mixer_sg13g2.toml startup --corner ff_cold --samples 40`` (seeds 1 to 40, 2026-12-24, Intel Xeon host at 2.00 GHz with 8 processors, 2384 s of wall time with eight runs side by side) gives two samples that the start-up reader rejects. Seed 8 divides after release but stops with lo_in high from 105 LO cycles after it. In seed 11 lo_qp, lo_in and lo_qn rise 0.328, 0.672 and 0.808 of a period after lo_ip, so lo_in stands more than an eighth of a period from quadrature. The other 38 start in 8.6 to 41.7 cycles, with duty 0.386 to 0.752, least swing 1.362 V and window overlap +5.94 to +38.19 ps. ngspice draws each sample's mismatch in the order of the netlist's devices, and that order in Magic's extraction changes when the layout moves, so a seed names the same sample only on one layout. Their quadrature errors at the switch gates over the last 20 cycles, once the bias has settled, against lo_ip, with the sample standard deviation:
 
 =====  ========  ==========  ==================  ==================  =========  ==========
 phase  mean      sigma       mean - 3 sigma      mean + 3 sigma      least      greatest
 =====  ========  ==========  ==================  ==================  =========  ==========
-lo_qp  +0.16     3.11        -9.16               +9.48               -5.89      +5.38
-lo_in  +0.10     2.68        -7.95               +8.16               -4.73      +7.10
-lo_qn  -1.57     3.73        -12.75              +9.61               -9.50      +6.02
+lo_qp  +0.60     3.39        -9.57               +10.77              -7.30      +6.31
+lo_in  -0.90     2.29        -7.78               +5.98               -5.68      +4.15
+lo_qn  -3.15     3.62        -14.01              +7.71               -12.43     +3.47
 =====  ========  ==========  ==================  ==================  =========  ==========
 
-All figures are in degrees. The phase row allows +-3 deg of mean plus and minus 3 sigma for the whole mixer, of which the plan gives the LO chain +-1.5 deg; at ff_cold the LO phases alone reach 2.7 to 4.3 times the row's 3 deg. The window model that maps these phases onto the 1 MHz phase is not built, and tt, ss_hot and slow_cold were not sampled.
+All figures are in degrees. The phase row allows +-3 deg of mean plus and minus 3 sigma for the whole mixer, of which the plan gives the LO chain +-1.5 deg; at ff_cold the LO phases alone reach 2.6 to 4.7 times the row's 3 deg. The window model that maps these phases onto the 1 MHz phase is not built, and tt, ss_hot and slow_cold were not sampled.
 
 Three attempts were made in this work and are recorded here with their figures. Apart from the study runs named above, they come from scratch runs of the study's steady deck at 4880 MHz with the divider's netlist swapped, each variant drawn by the generator and extracted by ``signoff extract``; those runs were not kept.
 

@@ -26,9 +26,9 @@ Sources and drains on a row's own rail are strapped to it in Metal1. Every other
 
 Signal ports end in a Metal3 pin on the left or right edge, the side given by the caller or else the nearer one; the rails are Metal1 pins over the full width. The prBoundary is the extent of the drawing.
 
-The drivers' inputs face the divider on the left and their outputs the mixer core on the right. The chain cell is drawn once, with a on its left edge and y on its right, and ``drivers_layout`` stacks its four instances bottom up in the order qn, in, qp, ip, the order of the core's LO lines from the bottom, every other one mirrored so that neighbours share a rail. Each chain's input and output stay in its own row, so no signal track crosses another chain, and no two anti-phase chains are neighbours. Full-width Metal1 rails carry the vdd and vss pins, a Metal2 strap per supply at each side joins them, and each chain's Metal3 pins are carried out over the straps to the cell's edges.
+The drivers' inputs face the divider on the left and their outputs the mixer core on the right. The chain cell is drawn once, with a on its left edge and y on its right, and ``drivers_layout`` stacks its four instances bottom up in the order qn, in, qp, ip, the order of the core's LO lines from the bottom, every other one mirrored so that neighbours share a rail. Each chain's input and output stay in its own row, so no signal track crosses another chain, and no two anti-phase chains are neighbours. Full-width Metal1 rails carry the vdd and vss pins, a Metal2 strap per supply at each side joins them, and each chain's Metal3 pins are carried out over the straps to the cell's edges. The straps are 0.8 um wide, so the two at each side stand 0.24 um apart, the kit's space beside a Metal2 line wider than 0.39 um.
 
-As drawn from the present sizing (0.5 / 1 um, then 1.5 / 2.99 um) the cell is 7.00 um by 26.48 um (185.4 um2), and Magic's extraction in ``signoff run`` gives 33.0 fF of wiring capacitance in all, most of it inside the chains and on the rails. The load that the wiring adds per net, to the supplies plus to other signals (of which about 0.5 fF is to the chain's own first-stage output):
+As drawn from the present sizing (0.5 / 1 um, then 1.5 / 2.99 um) the cell is 7.06 um by 26.48 um (186.9 um2), and Magic's extraction in ``signoff run`` (2026-12-24) gives 24.5 fF of wiring capacitance in all, most of it inside the chains and on the rails. The load that the wiring adds per net, to the supplies plus to other signals (of which about 0.5 fF is to the chain's own first-stage output):
 
 ========  ========  ==========
 net       supplies  signals

@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 
@@ -68,13 +67,8 @@ def test_zero_current_is_a_reading():
     assert reference.read("iref_ua = 1e-12\n", "case") == pytest.approx(1e-6)
 
 
-def test_reference_without_its_start_up_device_stays_off(root, tmp_path, result):
-    copy = tmp_path / "tree"
-    for name in ("tiaro", "designs"):
-        shutil.copytree(root / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
-    patch = root / "tests/faults/no_reference_startup.patch"
-    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
+def test_reference_without_its_start_up_device_stays_off(patched, tmp_path, result):
+    copy = patched("no_reference_startup.patch")
     assert '"pstart"' not in (copy / "tiaro/lo.py").read_text()
     program = ("import sys; from pathlib import Path; from tiaro import sizing; from tiaro.studies import reference; "
                "print(reference.simulate('sg13g2', 'tt', sizing.load(reference.DESIGN).divider, Path(sys.argv[1])))")

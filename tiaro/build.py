@@ -4,7 +4,7 @@ from pathlib import Path
 
 from tiaro import kits, lo, sizing
 from tiaro.mixer import switch_core
-from tiaro.views import divider_layout, drivers_layout, input_layout, lef, mixer_layout, spice
+from tiaro.views import divider_layout, drivers_layout, input_layout, lef, mixer_layout, rules, spice
 
 def blocks(kit, design):
     """Each block with the function that draws it."""
@@ -30,6 +30,10 @@ def build(design_path: str | Path, output: str | Path, kit_name: str | None = No
     try:
         for block, layout in blocks(kit, design):
             canvas = layout(kit, block)
+            # the kit's KLayout deck reports no wide-line space, so the build checks it
+            misses = rules.wide_space(kit, canvas.layout, canvas.cell)
+            if misses:
+                raise ValueError(f"{block.name}: " + "; ".join(misses))
             (staging / f"{block.name}.spice").write_text(spice.netlist(block, kit, source))
             canvas.layout.write(str(staging / f"{block.name}.gds"))
             (staging / f"{block.name}.lef").write_text(lef.abstract(canvas, block.ports, source))

@@ -48,6 +48,8 @@ class Kit:
     cuts: dict[str, str] = field(default_factory=dict)
     lef_names: dict[str, str] = field(default_factory=dict)
     rules: dict[str, float] = field(default_factory=dict)
+    # metal, then the rule table's prefix of its wide-line space rule
+    wide_space: dict[str, str] = field(default_factory=dict)
 
     def rule(self, name: str) -> int:
         """A rule value in nm."""

@@ -31,6 +31,7 @@ LABEL_DATATYPE = 25
 # routing layers bottom up, with the cut below each
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
 CUTS = {"metal2": "via1", "metal3": "via2", "metal4": "via3", "metal5": "via4", "topmetal1": "topvia1"}
+WIDE_SPACE = {"metal1": "M1", "metal2": "Mn", "metal3": "Mn", "metal4": "Mn", "metal5": "Mn"}
 LEF_NAMES = {
     "metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3", "metal4": "Metal4",
     "metal5": "Metal5", "topmetal1": "TopMetal1",
@@ -93,4 +94,5 @@ def load():
         cuts=CUTS,
         lef_names=LEF_NAMES,
         rules=_rules(),
+        wide_space=WIDE_SPACE,
     )

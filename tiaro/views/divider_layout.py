@@ -5,7 +5,7 @@ import klayout.db as kdb
 from tiaro import lo
 from tiaro.circuit import Block, Instance
 from tiaro.views import cell_layout, latch_layout
-from tiaro.views.draw import Canvas, supply_straps
+from tiaro.views.draw import Canvas, strap_space, supply_straps
 
 RESTORE_EDGES = {"p": "left", "n": "left", "nbias": "left", "dp": "right", "dn": "right"}
 BIAS_EDGES = {port: "left" for port in lo.BIAS_PORTS if port not in ("vdd", "vss")}
@@ -69,7 +69,7 @@ def draw(kit, block: Block) -> Canvas:
         cells[sub.cell.name].copy_tree(sub.cell)
 
     # columns, left channel after the straps
-    straps = 2 * STRAP_WIDTH + grid.space
+    straps = 2 * STRAP_WIDTH + strap_space(kit, STRAP_WIDTH)
     left = _offsets(LEFT_COLUMNS, grid.tight)
     x_latch = straps + max(left.values()) + grid.tight
     left_x = {net: x_latch - offset for net, offset in left.items()}
@@ -101,7 +101,7 @@ def draw(kit, block: Block) -> Canvas:
     jogs = max(placed[name].box().right for name in ("restore_i", "restore_q")) + 3 * grid.tight
     width = max([item.box().right for item in placed.values()] + [jogs]) + grid.space + straps
     rails = _rails(canvas, placed, width)
-    supply_straps(canvas, rails, width, grid.space, STRAP_WIDTH)
+    supply_straps(canvas, rails, width, STRAP_WIDTH)
 
     spans: dict[tuple[str, int], list[int]] = {}
 

@@ -158,8 +158,14 @@ class Transistor:
                           ends[1], ends[0], self.gate_strap.transformed(trans), self.gate_via.transformed(trans))
 
 
-def supply_straps(canvas: Canvas, rails: list[tuple[str, kdb.Box]], width: int, space: int, strap_width: int):
+def strap_space(kit, strap_width: int) -> int:
+    """The Metal2 space between two straps, the wide-line space where they are wide."""
+    return kit.rule("Mn_e") if strap_width > kit.rule("Mn_e_w") else kit.rule("Mn_b")
+
+
+def supply_straps(canvas: Canvas, rails: list[tuple[str, kdb.Box]], width: int, strap_width: int):
     """A Metal2 strap per supply at each side, from its lowest rail to its highest, with Via1 on its rails."""
+    space = strap_space(canvas.kit, strap_width)
     for index, net in enumerate(("vss", "vdd")):
         boxes = [strip for name, strip in rails if name == net]
         bottom, top = min(box.bottom for box in boxes), max(box.top for box in boxes)

@@ -4,7 +4,7 @@ from tiaro import lo
 from tiaro.circuit import Block, Instance
 from tiaro.views import cell_layout
 from tiaro.views.divider_layout import Placed
-from tiaro.views.draw import Canvas, supply_straps
+from tiaro.views.draw import Canvas, strap_space, supply_straps
 
 CHAIN_EDGES = {"a": "left", "y": "right"}
 STRAP_WIDTH = 800
@@ -24,7 +24,7 @@ def draw(kit, block: Block) -> Canvas:
     rails = {net: sub.pin_shape(net) for net in ("vss", "vdd")}
     low, high = rails["vss"].center().y, rails["vdd"].center().y
     pitch = 2 * (high - low)
-    margin = 2 * STRAP_WIDTH + grid.space + grid.space
+    margin = 2 * STRAP_WIDTH + strap_space(kit, STRAP_WIDTH) + grid.space
     placed = []
     for index, instance in enumerate(instances):
         if index % 2:
@@ -44,7 +44,7 @@ def draw(kit, block: Block) -> Canvas:
     strips = [(net, box) for (net, _), box in sorted(found.items(), key=lambda item: item[1].bottom)]
     for net, box in strips:
         canvas.pin("metal1", net, box.left, box.bottom, box.right, box.top)
-    supply_straps(canvas, strips, width, grid.space, STRAP_WIDTH)
+    supply_straps(canvas, strips, width, STRAP_WIDTH)
 
     # signal pins carried out to the edges on Metal3
     for instance, trans in placed:

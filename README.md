@@ -29,6 +29,8 @@ Tiaro needs Python 3.11, ngspice 45, Magic, Netgen, KLayout and the PDKs under `
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds every row, cell and fault of the specification that is not met or not built yet. `.ci/run` runs the tests, builds the views, runs each configuration whole, checks that `designs/sg13g2_lo_wiring.toml` matches the extraction of that run, and prints the pending list.
 
+The kit's KLayout deck, which `signoff` runs for DRC, reports no space beside a wide line (rules M1.e to M5.e), because it measures each metal against its own wide part: pairs of 0.8 um lines 0.2 um apart on Metal1 and 0.215 um apart on Metal2 to Metal5 passed the kit's `run_drc.py` (2026-12-24). `tiaro build` therefore checks those rules on every cell it draws (`tiaro/views/rules.py`) and writes no views where a place misses them.
+
 ## Layout of the repository
 
 | path | contents |
